@@ -1,0 +1,74 @@
+# mesial-strobe: netlists, layouts and the sign-off run.
+# `make test` is what CI runs (through .ci/run); see README.md.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON ?= python3
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZING  = cells/csamp.sizing.json
+
+# Every goal but clean needs the kit; say so in one line before anything runs.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: export PDK_ROOT=<folder that holds sky130A>)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A),)
+$(error PDK_ROOT=$(PDK_ROOT) has no sky130A folder)
+endif
+endif
+
+.PHONY: all netlists gds test clean
+
+all: netlists gds
+
+# --- schematics: one source of sizes, cells/csamp.sizing.json ---------------
+netlists: cells/csamp.spice
+
+cells/csamp.spice: $(SIZING) mesial_strobe/netlist.py
+	$(PYTHON) -m mesial_strobe.netlist $(SIZING) $@
+
+# --- layout: Magic draws csamp from the same JSON --------------------------
+gds: build/gds/csamp.gds
+
+# The old GDS is removed first, so a script that stops half-way leaves none.
+build/gds/csamp.gds: $(wildcard layout/magic/*.tcl) layout/magic/csamp.tcl $(SIZING)
+	@mkdir -p build/gds
+	rm -f $@
+	@echo "magic -dnull -noconsole -rcfile $(MAGICRC) layout/magic/csamp.tcl >build/gds/csamp.magic.log"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/magic/csamp.tcl \
+	    </dev/null >build/gds/csamp.magic.log 2>&1 \
+	  || { tail -n 20 build/gds/csamp.magic.log; \
+	       echo "magic failed; log: build/gds/csamp.magic.log"; exit 1; }
+	@test -s $@ || { tail -n 20 build/gds/csamp.magic.log; \
+	  echo "magic wrote no $@; log: build/gds/csamp.magic.log"; exit 1; }
+
+# --- everything CI checks, in order -----------------------------------------
+# 1. unit tests (no signoff needed); 2. netlists and GDS; 3. signoff run,
+# judged by its exit code and its last line; 4. checks that read signoff's
+# results (pytest exit 5, no tests collected, is accepted for that folder
+# only); 5. the pending list.
+test:
+	$(PYTHON) -m pytest -q tests --ignore=tests/after_signoff
+	$(MAKE) netlists gds
+	@mkdir -p build
+	@echo "signoff run signoff/sacol.toml 2>&1 | tee build/signoff.out"
+	@rc=0; signoff run signoff/sacol.toml 2>&1 | tee build/signoff.out || rc=$$?; \
+	last=$$(grep -v '^[[:space:]]*$$' build/signoff.out | tail -n 1 || true); \
+	case "$$last" in \
+	  "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) echo "make test: signoff ended with '$$last'"; exit 1;; \
+	  "SIGNOFF "*) ;; \
+	  *) echo "make test: signoff printed no verdict (exit $$rc); see build/signoff.out"; exit 1;; \
+	esac; \
+	if [ $$rc -ne 0 ]; then echo "make test: signoff exited $$rc"; exit $$rc; fi
+	@echo "$(PYTHON) -m pytest -q tests/after_signoff"
+	@rc=0; $(PYTHON) -m pytest -q tests/after_signoff >build/after_signoff.out 2>&1 || rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "no after-signoff checks"; \
+	else cat build/after_signoff.out; exit $$rc; fi
+	@echo "== signoff/pending =="
+	@if [ -f signoff/pending ]; then cat signoff/pending; \
+	else echo "(signoff/pending does not exist)"; fi
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+"""The process kit: where sky130A lies, its device names and the size limits of the devices used here."""
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+PREFIX = "sky130_fd_pr__"
+
+# Smallest drawn W and L (um) that the kit's ngspice models accept ("could not find a valid
+# modelname" below them) and that its DRC allows; pfet_01v8_lvt has no bin under L = 0.35 um.
+LIMITS_UM = {
+    "nfet_01v8": {"w_min": 0.42, "l_min": 0.15},
+    "pfet_01v8": {"w_min": 0.42, "l_min": 0.15},
+    "nfet_01v8_lvt": {"w_min": 0.42, "l_min": 0.15},
+    "pfet_01v8_lvt": {"w_min": 0.42, "l_min": 0.35},
+}
+# Largest finger that the layout generators are asked for, and the most fingers or copies.
+W_MAX_UM = 20.0
+L_MAX_UM = 10.0
+NF_MAX = 16
+M_MAX = 16
+
+
+def pdk_root():
+    """$PDK_ROOT, which must hold sky130A."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root or not Path(root, KIT).is_dir():
+        raise RuntimeError(f"PDK_ROOT={root!r} holds no {KIT}: set PDK_ROOT to the folder that has {KIT}/")
+    return Path(root)
+
+
+def check_device(name, model, w_um, l_um, nf=1, m=1):
+    """Raise ValueError, naming the device, when a size is outside what the kit accepts."""
+    if model not in LIMITS_UM:
+        raise ValueError(f"{name}: model {model!r} is not one of {', '.join(sorted(LIMITS_UM))}")
+    limit = LIMITS_UM[model]
+    for key, value in (("w_um", w_um), ("l_um", l_um)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ValueError(f"{name}: {key} = {value!r} is not a number")
+    for key, value, most in (("nf", nf, NF_MAX), ("m", m, M_MAX)):
+        if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= most:
+            raise ValueError(f"{name}: {key} = {value!r} is not a whole number from 1 to {most}")
+    if not limit["w_min"] <= w_um <= W_MAX_UM:
+        raise ValueError(f"{name}: {model} W = {w_um} um per finger is outside {limit['w_min']} to {W_MAX_UM} um")
+    if not limit["l_min"] <= l_um <= L_MAX_UM:
+        raise ValueError(f"{name}: {model} L = {l_um} um is outside {limit['l_min']} to {L_MAX_UM} um")

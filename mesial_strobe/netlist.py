@@ -1,0 +1,198 @@
+"""Write cells/csamp.spice from cells/csamp.sizing.json, the one source of csamp's sizes.
+
+    python3 -m mesial_strobe.netlist cells/csamp.sizing.json cells/csamp.spice
+
+The topology is fixed here; every W, L, nf and m comes from the JSON. The netlist records the
+generator, its command and the SHA-256 of the JSON, so a stale netlist is seen by a test.
+"""
+
+import argparse
+import hashlib
+import json
+import sys
+from pathlib import Path
+
+from mesial_strobe import kit
+
+# (instance, drain, gate, source, body, size group). Groups are the keys of "devices" in the JSON.
+# Swap switches: straight (BL->INP, BLB->INN) on while G_STR is low, swapped while G_SWP is low.
+CORE = [
+    ("XMS1", "INP", "G_STR", "BL", "VDDS", "sw"),
+    ("XMS2", "INN", "G_STR", "BLB", "VDDS", "sw"),
+    ("XMS3", "INN", "G_SWP", "BL", "VDDS", "sw"),
+    ("XMS4", "INP", "G_SWP", "BLB", "VDDS", "sw"),
+    # StrongARM latch: INP > INN pulls X and then OUTN down first.
+    ("XM1", "X", "INP", "TAIL", "VSS", "in"),
+    ("XM2", "Y", "INN", "TAIL", "VSS", "in"),
+    ("XM3", "OUTN", "OUTP", "X", "VSS", "nx"),
+    ("XM4", "OUTP", "OUTN", "Y", "VSS", "nx"),
+    ("XM5", "OUTN", "OUTP", "VDDS", "VDDS", "px"),
+    ("XM6", "OUTP", "OUTN", "VDDS", "VDDS", "px"),
+    ("XMR1", "OUTN", "SAEI", "VDDS", "VDDS", "rst"),
+    ("XMR2", "OUTP", "SAEI", "VDDS", "VDDS", "rst"),
+    ("XMR3", "X", "SAEI", "VDDS", "VDDS", "rst"),
+    ("XMR4", "Y", "SAEI", "VDDS", "VDDS", "rst"),
+    ("XMT", "TAIL", "SAEI", "VSS", "VSS", "tail"),
+    # Output buffers: DN = 1 when the latch decided INP > INN, DP = 1 for INP < INN. The LVT pull-up
+    # takes its source from SAEI, which is high only while SAE is: idle, SAEI = DN = 0 and it has no
+    # voltage across it, yet it turns on while the falling output is still near VDD.
+    ("XMBN1", "DN", "OUTN", "VSS", "VSS", "obuf_n"),
+    ("XMBP1", "DN", "OUTN", "SAEI", "VDDS", "obuf_p"),
+    ("XMBN2", "DP", "OUTP", "VSS", "VSS", "obuf_n"),
+    ("XMBP2", "DP", "OUTP", "SAEI", "VDDS", "obuf_p"),
+]
+
+
+def inverter(name, a, y, n="logic_n", p="logic_p"):
+    return [(f"XM{name}N", y, a, "VSS", "VSS", n), (f"XM{name}P", y, a, "VDDS", "VDDS", p)]
+
+
+def nand2(name, a, b, y, n="logic_n", p="logic_p"):
+    return [(f"XM{name}NA", y, a, f"{name}_S", "VSS", n), (f"XM{name}NB", f"{name}_S", b, "VSS", "VSS", n),
+            (f"XM{name}PA", y, a, "VDDS", "VDDS", p), (f"XM{name}PB", y, b, "VDDS", "VDDS", p)]
+
+
+def latch(name, d, en, enb):
+    """Capture latch, transparent while EN = 1: a transmission gate from D to {name}, an inverter to
+    {name}_B, and a clocked inverter that holds {name} while EN = 0."""
+    q, qb = name, f"{name}_B"
+    return [(f"XM{name}TN", q, en, d, "VSS", "tg_n"), (f"XM{name}TP", q, enb, d, "VDDS", "tg_p"),
+            *inverter(f"{name}I", q, qb, "cap_n", "cap_p"),
+            (f"XM{name}FN1", f"{name}_FN", qb, "VSS", "VSS", "cap_n"), (f"XM{name}FN2", q, enb, f"{name}_FN", "VSS", "cap_n"),
+            (f"XM{name}FP1", f"{name}_FP", qb, "VDDS", "VDDS", "cap_p"), (f"XM{name}FP2", q, en, f"{name}_FP", "VDDS", "cap_p")]
+
+
+def aoi22(name, a1, a2, b1, b2, y):
+    """Y = NOT(A1 A2 + B1 B2)."""
+    return [(f"XM{name}NA1", y, a1, f"{name}_SA", "VSS", "logic_n"), (f"XM{name}NA2", f"{name}_SA", a2, "VSS", "VSS", "logic_n"),
+            (f"XM{name}NB1", y, b1, f"{name}_SB", "VSS", "logic_n"), (f"XM{name}NB2", f"{name}_SB", b2, "VSS", "VSS", "logic_n"),
+            (f"XM{name}PA1", f"{name}_SP", a1, "VDDS", "VDDS", "logic_p"), (f"XM{name}PA2", f"{name}_SP", a2, "VDDS", "VDDS", "logic_p"),
+            (f"XM{name}PB1", y, b1, f"{name}_SP", "VDDS", "logic_p"), (f"XM{name}PB2", y, b2, f"{name}_SP", "VDDS", "logic_p")]
+
+
+# Input buffers on VDDS; break-before-make swap control (cross-coupled NANDs: G_SWP falls only after
+# G_STR has risen, and back); two captures keyed by the SWT state, C1 (A1, B1) at SWT = 0 and C2
+# (A2, B2) at SWT = 1, each a pair of latches transparent while SAEW is high, so DN and DP are cleared
+# into them at the start of the SAE pulse and taken at its end. SAEW falls before SAEI does, so a
+# capture closes before DN and DP fall. ERR is the dual-rail XNOR of the two decisions, so that an
+# unresolved decision (DN = DP = 0 at the end of its SAE pulse) reads as agreement, ERR = 1.
+# pfet_01v8_lvt only where the output is high when idle (SAE = SWT = 0), so that it has no VDD across
+# it then: SAEB, SWTB, G_SWP, EN0B, EN1B. Every other pull-up is pfet_01v8.
+LOGIC = [
+    *inverter("SA1", "SAE", "SAEB", "in_buf_n", "in_buf_p"),
+    *inverter("SA2", "SAEB", "SAEI", "clk_n", "clk_p"),
+    *inverter("SA3", "SAEB", "SAEW", "win_n", "win_p"),
+    *inverter("SW1", "SWT", "SWTB", "in_buf_n", "in_buf_p"),
+    *inverter("SW2", "SWTB", "SWTI", "swc_n", "swi_p"),
+    *nand2("BM1", "SWTB", "G_SWP", "G_STR", "swc_n", "str_p"),
+    *nand2("BM2", "SWTI", "G_STR", "G_SWP", "swc_n", "swp_p"),
+    *nand2("EN0", "SAEW", "SWTB", "EN0B", "en_n", "enb_p"),
+    *inverter("EI0", "EN0B", "EN0", "en_n", "en_p"),
+    *nand2("EN1", "SAEW", "SWTI", "EN1B", "en_n", "enb_p"),
+    *inverter("EI1", "EN1B", "EN1", "en_n", "en_p"),
+    *latch("A1", "DN", "EN0", "EN0B"),
+    *latch("B1", "DP", "EN0", "EN0B"),
+    *latch("A2", "DN", "EN1", "EN1B"),
+    *latch("B2", "DP", "EN1", "EN1B"),
+    *aoi22("ER", "A1", "B2", "B1", "A2", "ERR"),
+    *inverter("QO", "A1_B", "Q", "logic_n", "q_p"),
+]
+
+SUBCKTS = [
+    ("csamp_core", "BL BLB SAEI G_STR G_SWP DN DP VDDS VSS", CORE,
+     "swap switches, StrongARM latch, output buffers"),
+    ("csamp_logic", "SAE SWT DN DP SAEI G_STR G_SWP Q ERR VDDS VSS", LOGIC,
+     "SAE and SWT input buffers, break-before-make swap control, capture latches, ERR"),
+]
+TOP_PORTS = "BL BLB SAE SWT Q ERR VDDS VSS"
+GROUPS = sorted({row[5] for _, _, rows, _ in SUBCKTS for row in rows})
+
+
+def load(path):
+    """The sizing JSON as a dict, with every device group present and within the kit's limits."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such sizing file")
+    try:
+        sizing = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+    devices = sizing.get("devices") if isinstance(sizing, dict) else None
+    if not isinstance(devices, dict):
+        raise ValueError(f"{path}: no 'devices' table")
+    for group in GROUPS:
+        entry = devices.get(group)
+        if not isinstance(entry, dict):
+            raise ValueError(f"{path}: device group {group!r} is missing")
+        missing = [key for key in ("model", "w_um", "l_um", "nf", "m") if key not in entry]
+        if missing:
+            raise ValueError(f"{path}: device group {group!r} lacks {', '.join(missing)}")
+        kit.check_device(group, entry["model"], entry["w_um"], entry["l_um"], entry["nf"], entry["m"])
+    unused = sorted(set(devices) - set(GROUPS))
+    if unused:
+        raise ValueError(f"{path}: device groups {', '.join(unused)} are used by no device")
+    return sizing
+
+
+def number(value):
+    return f"{round(value, 6):g}"
+
+
+def device_line(row, devices):
+    name, d, g, s, b, group = row
+    size = devices[group]
+    w_total = size["w_um"] * size["nf"]
+    return (f"{name} {d} {g} {s} {b} {kit.PREFIX}{size['model']} "
+            f"L={number(size['l_um'])} W={number(w_total)} nf={size['nf']} m={size['m']}")
+
+
+def render(sizing, source_name, digest):
+    devices = sizing["devices"]
+    out = [
+        "* csamp: cross-sensing sense amplifier of one column (swap switches, StrongARM latch, ERR)",
+        f"* Generated by mesial_strobe.netlist from {source_name} (sha256 {digest}); do not edit.",
+        f"* Command: python3 -m mesial_strobe.netlist {source_name} <this file>",
+        "* W is the total width of nf fingers, in um; L in um.",
+        "",
+    ]
+    for name, ports, rows, about in SUBCKTS:
+        out += [f"* {name}: {about}", f".subckt {name} {ports}"]
+        out += [device_line(row, devices) for row in rows]
+        out += [f".ends {name}", ""]
+    out += [
+        "* csamp: ports BL BLB (bitlines), SAE (sense enable), SWT (swap), Q (data), ERR, VDDS, VSS",
+        f".subckt csamp {TOP_PORTS}",
+        "XCORE BL BLB SAEI G_STR G_SWP DN DP VDDS VSS csamp_core",
+        "XLOGIC SAE SWT DN DP SAEI G_STR G_SWP Q ERR VDDS VSS csamp_logic",
+        ".ends csamp",
+        "",
+    ]
+    return "\n".join(out)
+
+
+def generate(json_path, name_in_header=None):
+    data = Path(json_path).read_bytes() if Path(json_path).is_file() else b""
+    sizing = load(json_path)
+    digest = hashlib.sha256(data).hexdigest()
+    return render(sizing, name_in_header or str(json_path), digest)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the csamp netlist from its sizing JSON.")
+    parser.add_argument("sizing", help="the sizing JSON, e.g. cells/csamp.sizing.json")
+    parser.add_argument("netlist", help="the netlist to write, e.g. cells/csamp.spice")
+    args = parser.parse_args(argv)
+    try:
+        text = generate(args.sizing)
+    except (ValueError, RuntimeError) as error:
+        print(f"mesial_strobe.netlist: {error}", file=sys.stderr)
+        return 2
+    target = Path(args.netlist)
+    temporary = target.with_name(target.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(target)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+# mesial-strobe
+
+mesial-strobe sizes a cross-sensing SRAM column on SKY130 (sky130A) at
+VDD = 1.0 V from a statistical read-delay model, then proves the sizing on a
+laid-out, extracted block. A column reads a bit with two latch decisions, the
+second with BL and BLB swapped (SWT), and flags the read (ERR) when both agree,
+i.e. when the sense amplifier's offset rather than the bitline signal decided.
+The model (Shen et al., *Modeling and Designing of a PVT Auto-tracking
+Timing-speculative SRAM*, sections III and V-A) gives the data error rate
+DER(t) and the mean read delay D(t) against the word-line pulse t, and the
+tool picks the t that minimises D. The planned commands are `cell` (bitcell
+Monte Carlo and read-current fit), `size` (csamp sizing), `der` (the model)
+and `layout` (sacol and slice16).
+
+This issue builds the first block, `csamp` (swap switches, StrongARM latch,
+capture latches, ERR), and the skeleton. The main job's command,
+`mesial-strobe der`, comes with a later issue: until then there is no
+`mesial-strobe` command, and `signoff/pending` lists `mesial:cli:der` and the
+other commands (`cell`, `size`, `layout`).
+
+## What it needs
+
+| need | what for |
+|---|---|
+| `signoff` on PATH (read `signoff help`) | judges the netlists, layouts and benches: `signoff run signoff/sacol.toml` |
+| ngspice | the benches |
+| magic | the layout scripts; signoff's DRC (full rules) and extraction |
+| netgen | signoff's LVS |
+| klayout | signoff's DRC (the kit's KLayout deck) |
+| python 3.11 or newer, with venv | the tool and its tests (numpy, pytest) |
+| tcllib (Debian package) | Magic's `package require json`, to read `cells/csamp.sizing.json` |
+| `$PDK_ROOT` with `sky130A` | models, Magic tech file |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` (exit 0) means that everything that failed is listed in
+`signoff/pending`, one row each with its reason; `SIGNOFF FAIL` (exit 1) and
+`SIGNOFF ERROR` (exit 2) fail `make test`.
+
+## Set-up and tests on a fresh machine
+
+    bash .ci/run     # installs (apt: tcllib; build/venv: pip install -e ".[test]"), then make test
+    make test        # with the tools above on PATH and PYTHON pointing at a Python with numpy and pytest
+
+`.ci/run` is what CI runs. It works with HOME unset, sets
+`OMP_NUM_THREADS=1`, and prints the core count and the wall time at the end.
+A full `signoff run` takes minutes: start it in the background while working.
+
+## Makefile targets
+
+| target | makes | from |
+|---|---|---|
+| `netlists` | `cells/csamp.spice` | `cells/csamp.sizing.json`, by `python -m mesial_strobe.netlist` |
+| `gds` | `build/gds/csamp.gds` (log: `build/gds/csamp.magic.log`) | `layout/magic/csamp.tcl` and `cells/csamp.sizing.json`, by Magic |
+| `all` (default) | `netlists` and `gds` | |
+| `test` | unit tests, `netlists`, `gds`, `signoff run signoff/sacol.toml` (output in `build/signoff.out`), the checks in `tests/after_signoff/`, then prints `signoff/pending` | |
+| `clean` | removes `build/` | |
+
+`PYTHON` defaults to `python3`. Every target but `clean` stops with one line
+when `$PDK_ROOT` is unset or holds no `sky130A`.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `README.md`, `pyproject.toml`, `Makefile`, `.ci/run`, `.gitignore` | this file, the Python package, the build, CI |
+| `mesial_strobe/` | the tool: `units.py` (SPICE suffixes), `kit.py` (`$PDK_ROOT`, model includes per corner), `netlist.py` (the csamp netlist from its sizing JSON) |
+| `cells/` | SPICE netlists (schematics) and `csamp.sizing.json`, the one source of csamp's sizes |
+| `layout/magic/` | Magic Tcl of the leaf cells (`csamp.tcl`) |
+| `benches/` | ngspice decks of the rows (`offset.sp`, `resolve.sp`) |
+| `signoff/` | `sacol.toml`, `sacol.limits.toml` (locked copy), `pending` |
+| `tests/` | pytest; `tests/faults/*.patch` (planted faults); `tests/after_signoff/` (checks on signoff's results) |
+| `docs/` | `review.md` (the review table), `datasheet.md` (figures) |
+| `build/` | made by make and `.ci/run` (venv, GDS, signoff output); never committed |
+
+## Sign-off status
+
+See signoff/pending; figures are in docs/datasheet.md
