@@ -19,13 +19,13 @@
 #
 #   | pin   | x      | net                                        |
 #   |-------|--------|--------------------------------------------|
-#   | VSS   | -2.935 | strap to the core's VSS rails              |
-#   | G_STR | -2.515 | gate of XMS1/XMS2 (straight)               |
+#   | G_STR | -3.180 | gate of XMS1/XMS2 (straight)               |
+#   | VSS   | -2.760 | strap to the core's VSS rails              |
 #   | DN    | -2.075 | NOT(OUTN)                                  |
 #   | SAEI  |  0     | latch clock (high: evaluate)               |
 #   | DP    | +2.075 | NOT(OUTP)                                  |
-#   | G_SWP | +2.515 | gate of XMS3/XMS4 (swapped)                |
-#   | VDDS  | +2.935 | strap to the core's VDDS rails             |
+#   | VDDS  | +2.760 | strap to the core's VDDS rails             |
+#   | G_SWP | +3.180 | gate of XMS3/XMS4 (swapped)                |
 #
 # csamp.tcl routes a channel between the two cells (one met1 track per net,
 # met2 verticals), so the logic's pins need not sit under these; it expects
@@ -134,8 +134,11 @@ proc csamp_core::draw {sizing} {
     set xDN [expr {$xN + $DNO}]           ;# DN / DP lines, outside OUTN / OUTP
     set g   [expr {$xDN - $s(bp)}]        ;# XMBP1 origin: drain (outer stripe) on DN
     set cbn [expr {$xDN - $s(bn)}]        ;# XMBN1 origin: drain (outer stripe) on DN
-    set xg  [expr {$xX + [ms::i 0.42]}]   ;# G_STR / G_SWP (below the switches only)
-    set xe  [expr {max($xg, $d1 + $s(sw)) + [ms::i 0.42]}]   ;# VSS (left) / VDDS (right), clear of BL/BLB
+    # Supply straps next to the X/Y lines, the gate lines G_STR (left) and
+    # G_SWP (right) outside them: each INP/INN gate line then has a supply
+    # between itself and the nearer switch gate line, on both sides alike.
+    set xe  [expr {max($xX, $d1 + $s(sw)) + [ms::i 0.42]}]   ;# VSS (left) / VDDS (right), clear of BL/BLB
+    set xg  [expr {$xe + [ms::i 0.42]}]   ;# G_STR / G_SWP (below the switches only)
     set xr  [expr {$xe + $VH}]            ;# rail ends
     set xt  [expr {$xe - [ms::i 0.45]}]   ;# tap ends
     set xbl [expr {$d1 + $s(sw)}]
@@ -183,7 +186,7 @@ proc csamp_core::draw {sizing} {
     set yL3 [expr {$yL2 - $TP}]
     set yL4 [expr {$yL3 - $TP}]
     set yL5 [expr {$yL4 - $TP}]
-    #SHIELD
+    ms::hwire metal1 $yL3 -$xr $xr $TW
     ms::rect metal1 [lindex $dev(XMS3,gb) 0] [lindex $gp 1] [lindex $dev(XMS4,gb) 2] [lindex $gp 3]
     ms::via1 0 $yL0 h v
     ms::vwire metal2 0 $yL2 $yL0 $W2
@@ -207,7 +210,7 @@ proc csamp_core::draw {sizing} {
     ms::vwire metal2 -$xB $yL5 $yVs $W2
 
     # ---- VSS rail, input pair ----
-    set yVS1 [expr {$yL5 - $TW / 2 - $TP - $RH}]
+    set yVS1 [expr {$yL5 - $TW / 2 - ($TP - $TW) - $RH}]
     ms::tap_rail p $yVS1 -$xt $xt
     ms::hwire metal1 $yVS1 -$xr $xr [expr {2 * $RH}]
     # XM1/XM2: gate contact (plus its via pad) 0.14 um under the rail.
@@ -413,11 +416,11 @@ proc csamp_core::draw {sizing} {
         set pin($name) [list $x $ybot]
         incr i
     }
-    set halfwidth [expr {max($xr, $xw)}]
+    set halfwidth [expr {max($xr, $xw, $xg + $VH)}]
     select clear
     puts [format "csamp_core: %.3f um wide x %.3f um high" \
               [expr {2 * $halfwidth / 200.0}] [expr {-$ybot / 200.0}]]
-    foreach name {VSS G_STR DN SAEI DP G_SWP VDDS} {
+    foreach name {G_STR VSS DN SAEI DP VDDS G_SWP} {
         puts [format "csamp_core pin %-5s met2 x %7.3f um (bottom edge)" $name [expr {[lindex $pin($name) 0] / 200.0}]]
     }
 }

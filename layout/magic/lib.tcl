@@ -8,13 +8,21 @@
 #   ms::rect LAYER X1 Y1 X2 Y2    paint a box (corners in any order)
 #   ms::hwire LAYER Y X1 X2 W     horizontal wire centred on Y, W wide
 #   ms::vwire LAYER X Y1 Y2 W     vertical wire centred on X, W wide
+#   ms::cbox LAYER X Y W H        box of W x H centred on X Y
 #   ms::via1 X Y ?M1? ?M2?        via1 centred on X Y; M1/M2 = h or v: the
 #                                 direction in which that metal's pad is
 #                                 0.32 um long (0.085 um end enclosure)
-#   ms::device INST GROUP SIZING ?KEY VAL ...?
-#                                 make (once) the kit's gencell for one device
-#                                 group of the sizing JSON, nf = 1, no guard
-#                                 ring; returns its cell name
+#   ms::device GROUP SIZING ?KEY VAL ...?
+#                                 the kit's gencell for one device group of
+#                                 the sizing JSON (model, w, l), nf = 1, no
+#                                 guard ring, KEY VAL passed on (topc, botc);
+#                                 equal devices share one cell; returns its
+#                                 name. Errors on nf or m other than 1.
+#   ms::parse_device CELL         (used by ms::device) contacts and diffusion
+#                                 of a gencell, read from its .mag in magdir
+#   ms::geom CELL KEY             that record: s, gt, gb or d (cell coordinates)
+#   ms::oy CELL EDGE Y            origin y that puts the diffusion's top (t)
+#                                 or bottom (b) edge at Y
 #   ms::place INST CELL X Y       place CELL with its origin at X Y, name it
 #                                 INST and record its terminals in ms::dev(INST,...)
 #   ms::tap_rail KIND Y X1 X2     tap strip (KIND n: n-tap, p: p-tap) with li,
