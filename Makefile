@@ -33,7 +33,7 @@ cells/csamp.spice: $(SIZING) mesial_strobe/netlist.py
 gds: build/gds/csamp.gds
 
 # The old GDS is removed first, so a script that stops half-way leaves none.
-build/gds/csamp.gds: $(wildcard layout/magic/*.tcl) layout/magic/csamp.tcl $(SIZING)
+build/gds/csamp.gds: $(wildcard layout/magic/*.tcl) layout/magic/csamp.tcl $(SIZING) cells/csamp.spice
 	@mkdir -p build/gds
 	rm -f $@
 	@echo "magic -dnull -noconsole -rcfile $(MAGICRC) layout/magic/csamp.tcl >build/gds/csamp.magic.log"

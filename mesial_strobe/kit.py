@@ -44,3 +44,12 @@ def check_device(name, model, w_um, l_um, nf=1, m=1):
         raise ValueError(f"{name}: {model} W = {w_um} um per finger is outside {limit['w_min']} to {W_MAX_UM} um")
     if not limit["l_min"] <= l_um <= L_MAX_UM:
         raise ValueError(f"{name}: {model} L = {l_um} um is outside {limit['l_min']} to {L_MAX_UM} um")
+
+# Mismatch of one device's threshold, A_VT in mV um, as the plan's design notes give them (measured
+# on this kit with MC_MM_SWITCH = 1); the Pelgrom fit of `size` must land within 10% of these.
+AVT_MV_UM = {
+    "nfet_01v8": 3.36,
+    "pfet_01v8": 5.86,
+    "nfet_01v8_lvt": 5.46,
+    "pfet_01v8_lvt": 10.89,
+}

@@ -1,0 +1,117 @@
+"""Figures that the benches printed in signoff's runs, read back for the project's own cross-checks
+(a hand calculation or a second simulation beside each kind of figure).
+
+Each function fails with ValueError, naming the file, where an input is missing, garbled or short:
+a check that cannot read its inputs never passes.
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from mesial_strobe import units
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# sky130A gate oxide of the 1.8 V devices: toxe = 4.148 nm, so Cox = 3.9 * 8.854e-3 / 4.148 fF/um^2.
+COX_FF_UM2 = 3.9 * 8.854e-3 / 4.148
+# Junction of p+ diffusion in the n-well at about 1 V reverse bias, per um^2 and per um of edge; the
+# kit's cj and cjsw at zero bias are about 1.4 fF/um^2 and 0.1 fF/um, and fall by a third at 1 V.
+CJ_FF_UM2 = 0.9
+CJSW_FF_UM = 0.07
+# Share of W * L * Cox that the input pair shows while the latch is reset (gate near VDD, source
+# floating about a threshold below): between the plan's 2.6 and 4.8 fF for 0.75 um^2 (0.42 and 0.77
+# of 6.2 fF), the middle taken.
+GATE_SHARE = 0.6
+
+
+def log_values(path, names):
+    """{name: value} for each name, from the lines 'name = number' of an ngspice log; the last one wins."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if match and match[1].lower() in names:
+            if not re.fullmatch(NUMBER, match[2]):
+                raise ValueError(f"{path}: {match[1]} = {match[2]} is not a number")
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no line for {', '.join(missing)}")
+    return found
+
+
+def sample_values(folder, point, names, count):
+    """The values of the samples at one point ('tt_temp_27'), from FOLDER/POINT_sample_N/run.log."""
+    folder = Path(folder)
+    runs = sorted(folder.glob(f"{point}_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    if len(runs) != count:
+        raise ValueError(f"{folder}: {len(runs)} samples at {point}, not {count}")
+    return [log_values(run / "run.log", names) for run in runs]
+
+
+def sigma(values):
+    """Sample standard deviation; at least two finite values."""
+    data = np.asarray(values, dtype=float)
+    if data.size < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"sigma needs two or more finite values, not {values!r}")
+    return float(np.std(data, ddof=1))
+
+
+def pelgrom_pair_sigma_mv(a_vt_mv_um, w_um, l_um):
+    """Sigma of the threshold difference of a pair, each device of area W * L: sqrt(2) A_VT / sqrt(W L)."""
+    if min(a_vt_mv_um, w_um, l_um) <= 0:
+        raise ValueError("A_VT, W and L must be positive")
+    return math.sqrt(2.0) * a_vt_mv_um / math.sqrt(w_um * l_um)
+
+
+def subckt_lines(netlist_text, name):
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b.*?$(.*?)^\.ends", netlist_text)
+    if not body:
+        raise ValueError(f"the netlist has no subcircuit {name}")
+    text = re.sub(r"\n\+", " ", body[1])
+    return [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def c_in_ff(netlist_text, node, cell="csamp"):
+    """Capacitance on a latch input node of an extracted netlist, in fF: the wiring capacitors that
+    touch it, W*L*Cox*GATE_SHARE of each gate on it, and the junctions (ad, pd or as, ps) on it."""
+    wiring = gate = junction = 0.0
+    seen = False
+    for words in subckt_lines(netlist_text, cell):
+        name = words[0].lower()
+        if name.startswith("c") and node in (words[1], words[2]):
+            try:
+                wiring += units.parse(words[3]) * 1e15
+            except ValueError:
+                raise ValueError(f"capacitor {words[0]} = {words[3]} is not a number") from None
+            seen = True
+        elif name.startswith("x") and len(words) > 5:
+            pins, params = words[1:5], dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+            if node not in pins:
+                continue
+            seen = True
+            try:
+                w, l = float(params["w"]), float(params["l"])
+            except (KeyError, ValueError):
+                raise ValueError(f"device {words[0]} on {node} has no readable w and l") from None
+            if pins[1] == node:
+                gate += w * l * COX_FF_UM2 * GATE_SHARE
+            for side, (area, edge) in ((0, ("ad", "pd")), (2, ("as", "ps"))):
+                if pins[side] == node:
+                    junction += float(params.get(area, 0)) * CJ_FF_UM2 + float(params.get(edge, 0)) * CJSW_FF_UM
+    if not seen:
+        raise ValueError(f"nothing in the netlist touches {node}")
+    return wiring + gate + junction
+
+
+def keep_by_charge_sharing(c_bl_ff, c_in_ff_value):
+    """k = (C_BL - C_in) / (C_BL + C_in): the differential kept across one swap edge."""
+    if c_bl_ff <= 0 or c_in_ff_value < 0 or c_in_ff_value >= c_bl_ff:
+        raise ValueError("need 0 <= C_in < C_BL")
+    return (c_bl_ff - c_in_ff_value) / (c_bl_ff + c_in_ff_value)

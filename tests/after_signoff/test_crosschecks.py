@@ -1,0 +1,77 @@
+"""Cross-checks of the figures that `signoff run signoff/sacol.toml` measured on the extracted csamp,
+each against a hand calculation or a second simulation, tight enough to catch a factor of 2 or a
+swapped sign. They read build/signoff/sacol/, so `make test` runs them after the sign-off run; a
+missing run folder, log or line fails them."""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from mesial_strobe import figures, kit
+
+ROOT = Path(__file__).resolve().parents[2]
+RUN = ROOT / "build" / "signoff" / "sacol"
+SPEC = RUN / "spec"
+SIZING = json.loads((ROOT / "cells" / "csamp.sizing.json").read_text())
+C_BL_FF = 30.0
+SAMPLES = 30
+
+
+def offset_samples(point="tt_temp_27"):
+    return figures.sample_values(SPEC / "offset", point, ["vos_mv", "keep"], SAMPLES)
+
+
+def test_offset_sigma_against_the_input_pair_pelgrom_estimate():
+    """sigma(T1) over the 30 samples at tt, 27 C against sqrt(2) A_VT / sqrt(W L) of the input pair.
+    The pair alone sets the floor and the other devices add in quadrature, so the ratio lies between 1
+    and 2 for a latch whose input pair dominates, as this one is sized to."""
+    pair = SIZING["devices"]["in"]
+    estimate = figures.pelgrom_pair_sigma_mv(kit.AVT_MV_UM[pair["model"]], pair["w_um"] * pair["nf"] * pair["m"], pair["l_um"])
+    measured = figures.sigma([run["vos_mv"] for run in offset_samples()])
+    assert 1.0 <= measured / estimate <= 2.0, f"sigma(T1) = {measured:.2f} mV, pair estimate {estimate:.2f} mV"
+
+
+def test_keep_against_charge_sharing_with_c_in_from_the_extracted_netlist():
+    """keep (after a whole CS operation) against k = (C_BL - C_in) / (C_BL + C_in) of one swap edge,
+    C_in the mean of INP and INN in the extracted netlist, within 0.8 to 1.25."""
+    netlist = (RUN / "netlists" / "csamp.spice").read_text()
+    c_in = (figures.c_in_ff(netlist, "xcore_inp") + figures.c_in_ff(netlist, "xcore_inn")) / 2
+    k_hand = figures.keep_by_charge_sharing(C_BL_FF, c_in)
+    keeps = [run["keep"] for run in offset_samples()]
+    keep = sum(keeps) / len(keeps)
+    assert 0.8 <= keep / k_hand <= 1.25, f"keep = {keep:.3f}, hand k = {k_hand:.3f} (C_in = {c_in:.2f} fF)"
+
+
+def resolve_run():
+    found = sorted((SPEC / "resolve").glob("ss_temp_-40*"))
+    assert len(found) == 1, f"{SPEC / 'resolve'}: {len(found)} runs at ss, -40 C, not 1"
+    return found[0]
+
+
+def test_q_follows_a_known_positive_dv():
+    """BL 50 mV above BLB reads Q = 1; BLB above BL reads Q = 0 (the resolve run at ss, -40 C)."""
+    got = figures.log_values(resolve_run() / "run.log", ["q_bl_high_v", "q_blb_high_v"])
+    assert got["q_bl_high_v"] > 0.8
+    assert got["q_blb_high_v"] < 0.2
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_resolve_time_at_half_the_tran_step(tmp_path):
+    """The resolve deck that signoff ran, run again with half the first tran argument: within 1%."""
+    run = resolve_run()
+    deck = (run / "run.sp").read_text()
+    assert deck.count("tran 50p ") == 1, "the resolve deck no longer has one 'tran 50p'"
+    (tmp_path / "run.sp").write_text(deck.replace("tran 50p ", "tran 25p "))
+    shutil.copy(run / "cells.spice", tmp_path / "cells.spice")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(RUN / "spice"), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=env, timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:]
+    (tmp_path / "run.log").write_text(done.stdout)
+    half = figures.log_values(tmp_path / "run.log", ["t_resolve_ns"])["t_resolve_ns"]
+    full = figures.log_values(run / "run.log", ["t_resolve_ns"])["t_resolve_ns"]
+    assert abs(half - full) <= 0.01 * full, f"t_resolve_ns {full:.4f} at 50 ps, {half:.4f} at 25 ps"

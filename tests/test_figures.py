@@ -1,0 +1,89 @@
+"""The readers and hand calculations behind the after-signoff cross-checks."""
+
+import math
+
+import pytest
+
+from mesial_strobe import figures
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_log_values_reads_the_last_print(tmp_path):
+    log = write(tmp_path / "run.log", "vos_mv = 1.0\nnoise\nvos_mv = -2.5e+00\nkeep = 0.61\n")
+    assert figures.log_values(log, ["vos_mv", "keep"]) == {"vos_mv": -2.5, "keep": 0.61}
+
+
+def test_log_values_refuses_a_garbled_value(tmp_path):
+    log = write(tmp_path / "run.log", "vos_mv = nan\nkeep = 0.6\n")
+    with pytest.raises(ValueError, match="not a number"):
+        figures.log_values(log, ["vos_mv"])
+
+
+def test_log_values_refuses_a_missing_line_and_a_missing_file(tmp_path):
+    log = write(tmp_path / "run.log", "keep = 0.6\n")
+    with pytest.raises(ValueError, match="no line for vos_mv"):
+        figures.log_values(log, ["vos_mv", "keep"])
+    with pytest.raises(ValueError, match="no such log"):
+        figures.log_values(tmp_path / "absent.log", ["keep"])
+
+
+def test_sample_values_needs_every_sample(tmp_path):
+    for n in (1, 2, 10):
+        write(tmp_path / f"tt_temp_27_sample_{n}" / "run.log", f"vos_mv = {n}\n")
+    got = figures.sample_values(tmp_path, "tt_temp_27", ["vos_mv"], 3)
+    assert [v["vos_mv"] for v in got] == [1, 2, 10]   # in sample order, not name order
+    with pytest.raises(ValueError, match="3 samples at tt_temp_27, not 30"):
+        figures.sample_values(tmp_path, "tt_temp_27", ["vos_mv"], 30)
+
+
+def test_sigma_is_the_sample_deviation_and_needs_two_values():
+    assert figures.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2.0))
+    with pytest.raises(ValueError):
+        figures.sigma([1.0])
+    with pytest.raises(ValueError):
+        figures.sigma([1.0, float("nan")])
+
+
+def test_pelgrom_pair_sigma_by_hand():
+    # sqrt(2) * 5.46 mV um / sqrt(1.5 um * 0.5 um) = 8.92 mV (the plan: "a sigma of about 9 mV")
+    assert figures.pelgrom_pair_sigma_mv(5.46, 1.5, 0.5) == pytest.approx(8.916, abs=0.01)
+    with pytest.raises(ValueError):
+        figures.pelgrom_pair_sigma_mv(5.46, 0.0, 0.5)
+
+
+NETLIST = """* fake extraction
+.subckt csamp BL BLB VDDS VSS
+X1 xcore_inp g_str BL VDDS sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.35
+X2 xcore_x xcore_inp xcore_tail VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+X3 xcore_y xcore_inn xcore_tail VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+Cw1 VSS xcore_inp 1e-15
+Cw2 xcore_inn xcore_inp 0.5e-15
+.ends
+"""
+
+
+def test_c_in_adds_wiring_gate_and_junction_by_hand():
+    gate = 2 * 0.5 * figures.COX_FF_UM2 * figures.GATE_SHARE
+    junction = 0.29 * figures.CJ_FF_UM2 + 2.58 * figures.CJSW_FF_UM   # X1's drain only
+    assert figures.c_in_ff(NETLIST, "xcore_inp") == pytest.approx(1.5 + gate + junction)
+
+
+def test_c_in_refuses_a_node_that_nothing_touches_and_a_garbled_capacitor():
+    with pytest.raises(ValueError, match="nothing in the netlist touches"):
+        figures.c_in_ff(NETLIST, "xcore_nowhere")
+    with pytest.raises(ValueError, match="not a number"):
+        figures.c_in_ff(NETLIST.replace("1e-15", "1x5"), "xcore_inp")
+    with pytest.raises(ValueError, match="no subcircuit"):
+        figures.c_in_ff(NETLIST, "xcore_inp", cell="sacol")
+
+
+def test_keep_by_charge_sharing_by_hand():
+    # the plan, section 3: k = 0.76 for C_in = 4 fF on 30 fF
+    assert figures.keep_by_charge_sharing(30.0, 4.0) == pytest.approx(26 / 34)
+    with pytest.raises(ValueError):
+        figures.keep_by_charge_sharing(30.0, 30.0)
