@@ -52,7 +52,7 @@ def test_ports_of_the_top_cell():
 
 def test_w_is_the_total_of_nf_fingers(tmp_path):
     path = sized(tmp_path, lambda d: d["tail"].update(w_um=1.0, nf=3))
-    assert "XMT TAIL SAEI VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=3 m=1" in netlist.generate(path)
+    assert "XMT TAIL SAEI VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 m=1" in netlist.generate(path)
 
 
 def test_missing_file_is_refused(tmp_path):

@@ -28,12 +28,13 @@ def offset_samples(point="tt_temp_27"):
 
 def test_offset_sigma_against_the_input_pair_pelgrom_estimate():
     """sigma(T1) over the 30 samples at tt, 27 C against sqrt(2) A_VT / sqrt(W L) of the input pair.
-    The pair alone sets the floor and the other devices add in quadrature, so the ratio lies between 1
-    and 2 for a latch whose input pair dominates, as this one is sized to."""
+    The pair alone sets the floor and the other devices add in quadrature; a 30-sample sigma lies
+    within 0.74 to 1.26 of the true one (95%). So 0.7 to 1.7 holds for a latch whose input pair
+    dominates, as this one is sized to, and a factor of 2 either way falls outside."""
     pair = SIZING["devices"]["in"]
     estimate = figures.pelgrom_pair_sigma_mv(kit.AVT_MV_UM[pair["model"]], pair["w_um"] * pair["nf"] * pair["m"], pair["l_um"])
     measured = figures.sigma([run["vos_mv"] for run in offset_samples()])
-    assert 1.0 <= measured / estimate <= 2.0, f"sigma(T1) = {measured:.2f} mV, pair estimate {estimate:.2f} mV"
+    assert 0.7 <= measured / estimate <= 1.7, f"sigma(T1) = {measured:.2f} mV, pair estimate {estimate:.2f} mV"
 
 
 def test_keep_against_charge_sharing_with_c_in_from_the_extracted_netlist():
