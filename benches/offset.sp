@@ -37,7 +37,7 @@ VSWT SWT 0 PWL(0 0 {t_swt} 0 {t_swt+t_edge} {vdd})
 .control
 * Ends of the sequence, in s: decision 1 captured; the whole CS operation.
 let t_one = 3.9e-9
-let t_all = 8.9e-9
+let t_all = 9.9e-9
 * A step's results leave the plot as shell variables, since 'destroy all' frees each plot's vectors.
 
 * T1: decision 1 alone. Decision 1 = 1 (BL read high) when dV > T1.

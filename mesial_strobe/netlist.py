@@ -43,8 +43,10 @@ CORE = [
 ]
 
 
-def inverter(name, a, y, n="logic_n", p="logic_p"):
-    return [(f"XM{name}N", y, a, "VSS", "VSS", n), (f"XM{name}P", y, a, "VDDS", "VDDS", p)]
+def inverter(name, a, y, n="logic_n", p="logic_p", supply="VDDS"):
+    """Y = NOT(A). With supply SAEI the pull-up is sourced from the latch clock, which is low when
+    idle: the output is then high only while SAE is, and its pfet never has VDD across it idle."""
+    return [(f"XM{name}N", y, a, "VSS", "VSS", n), (f"XM{name}P", y, a, supply, "VDDS", p)]
 
 
 def nand2(name, a, b, y, n="logic_n", p="logic_p"):
@@ -52,14 +54,16 @@ def nand2(name, a, b, y, n="logic_n", p="logic_p"):
             (f"XM{name}PA", y, a, "VDDS", "VDDS", p), (f"XM{name}PB", y, b, "VDDS", "VDDS", p)]
 
 
-def latch(name, d, en, enb):
-    """Capture latch, transparent while EN = 1: a transmission gate from D to {name}, an inverter to
-    {name}_B, and a clocked inverter that holds {name} while EN = 0."""
+def latch(name, d, db, en):
+    """Capture latch, written while EN = 1 by nfets alone (a pfet_01v8 is too weak at ss, -40 C and
+    1.0 V to pass a 1): a stack of two nfets (DB, EN) pulls {name} low, one of (D, EN) pulls {name}_B
+    low. D and DB only drive gates, so the latch never loads the latch output's buffer. Two
+    cross-coupled inverters hold it; their single pfets restore the high side (pfets in series barely
+    conduct there)."""
     q, qb = name, f"{name}_B"
-    return [(f"XM{name}TN", q, en, d, "VSS", "tg_n"), (f"XM{name}TP", q, enb, d, "VDDS", "tg_p"),
-            *inverter(f"{name}I", q, qb, "cap_n", "cap_p"),
-            (f"XM{name}FN1", f"{name}_FN", qb, "VSS", "VSS", "cap_n"), (f"XM{name}FN2", q, enb, f"{name}_FN", "VSS", "cap_n"),
-            (f"XM{name}FP1", f"{name}_FP", qb, "VDDS", "VDDS", "cap_p"), (f"XM{name}FP2", q, en, f"{name}_FP", "VDDS", "cap_p")]
+    return [(f"XM{name}S1", qb, d, f"{name}_S", "VSS", "set_n"), (f"XM{name}S2", f"{name}_S", en, "VSS", "VSS", "set_n"),
+            (f"XM{name}R1", q, db, f"{name}_R", "VSS", "set_n"), (f"XM{name}R2", f"{name}_R", en, "VSS", "VSS", "set_n"),
+            *inverter(f"{name}I", q, qb, "cap_n", "cap_p"), *inverter(f"{name}J", qb, q, "cap_n", "cap_p")]
 
 
 def aoi22(name, a1, a2, b1, b2, y):
@@ -72,28 +76,32 @@ def aoi22(name, a1, a2, b1, b2, y):
 
 # Input buffers on VDDS; break-before-make swap control (cross-coupled NANDs: G_SWP falls only after
 # G_STR has risen, and back); two captures keyed by the SWT state, C1 (A1, B1) at SWT = 0 and C2
-# (A2, B2) at SWT = 1, each a pair of latches transparent while SAEW is high, so DN and DP are cleared
-# into them at the start of the SAE pulse and taken at its end. SAEW falls before SAEI does, so a
-# capture closes before DN and DP fall. ERR is the dual-rail XNOR of the two decisions, so that an
-# unresolved decision (DN = DP = 0 at the end of its SAE pulse) reads as agreement, ERR = 1.
-# pfet_01v8_lvt only where the output is high when idle (SAE = SWT = 0), so that it has no VDD across
-# it then: SAEB, SWTB, G_SWP, EN0B, EN1B. Every other pull-up is pfet_01v8.
+# (A2, B2) at SWT = 1, each a pair of latches written while EN0 (EN1) is high within the SAE pulse:
+# cleared through DNB (DPB) at its start, set when DN (DP) rises. SAEW falls before SAEI does, so a
+# capture closes before DN and DP fall. ERR is the dual-rail XNOR of the two decisions,
+# ERR = NOT(A1 B2 + B1 A2), so that an unresolved decision (DN = DP = 0 at the end of its SAE pulse)
+# reads as agreement, ERR = 1.
+# pfet_01v8_lvt only where the output is high when idle (SAE = SWT = 0) or where the pull-up is sourced
+# from SAEI, so that it has no VDD across it then: SAEB, SWTB, G_SWP, EN0B, EN1B; SAEW, EN0, EN1 and
+# (in csamp_core) DN, DP. Every other pull-up is pfet_01v8.
 LOGIC = [
     *inverter("SA1", "SAE", "SAEB", "in_buf_n", "in_buf_p"),
     *inverter("SA2", "SAEB", "SAEI", "clk_n", "clk_p"),
-    *inverter("SA3", "SAEB", "SAEW", "win_n", "win_p"),
+    *inverter("SA3", "SAEB", "SAEW", "win_n", "win_p", "SAEI"),
     *inverter("SW1", "SWT", "SWTB", "in_buf_n", "in_buf_p"),
     *inverter("SW2", "SWTB", "SWTI", "swc_n", "swi_p"),
     *nand2("BM1", "SWTB", "G_SWP", "G_STR", "swc_n", "str_p"),
     *nand2("BM2", "SWTI", "G_STR", "G_SWP", "swc_n", "swp_p"),
     *nand2("EN0", "SAEW", "SWTB", "EN0B", "en_n", "enb_p"),
-    *inverter("EI0", "EN0B", "EN0", "en_n", "en_p"),
+    *inverter("EI0", "EN0B", "EN0", "en_n", "en_p", "SAEI"),
     *nand2("EN1", "SAEW", "SWTI", "EN1B", "en_n", "enb_p"),
-    *inverter("EI1", "EN1B", "EN1", "en_n", "en_p"),
-    *latch("A1", "DN", "EN0", "EN0B"),
-    *latch("B1", "DP", "EN0", "EN0B"),
-    *latch("A2", "DN", "EN1", "EN1B"),
-    *latch("B2", "DP", "EN1", "EN1B"),
+    *inverter("EI1", "EN1B", "EN1", "en_n", "en_p", "SAEI"),
+    *inverter("DNI", "DN", "DNB", "nb_n", "nb_p"),
+    *inverter("DPI", "DP", "DPB", "nb_n", "nb_p"),
+    *latch("A1", "DN", "DNB", "EN0"),
+    *latch("B1", "DP", "DPB", "EN0"),
+    *latch("A2", "DN", "DNB", "EN1"),
+    *latch("B2", "DP", "DPB", "EN1"),
     *aoi22("ER", "A1", "B2", "B1", "A2", "ERR"),
     *inverter("QO", "A1_B", "Q", "logic_n", "q_p"),
 ]
