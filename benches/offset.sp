@@ -16,6 +16,8 @@
 * second SAE pulse starts 1.5 ns later. Q is read 2.5 ns after the first pulse (t_one), Q and ERR
 * 2.5 ns after the second (t_all): the capture latches and ERR are restored by pfet_01v8, which at
 * ss and sf, -40 C and 1.0 V conducts a few uA per um, so they settle late there.
+* tran's first argument is 100 ps (the step bound): half of it moves T1 by less than the 0.5 mV
+* resolution and keep by under 1% (checked after each sign-off run, tests/after_signoff).
 
 .param cbl=30f
 .param t_rel=0.2n t_edge=20p t_sae1=0.4n t_hi=2.0n t_gap=1.5n t_lo=1.5n
@@ -56,7 +58,7 @@ repeat 9
     alter @vseta[dc] = x
     alter @vsetb[dc] = 0
   end
-  tran 50p $&t_one
+  tran 100p $&t_one
   let n = length(time) - 1
   let q1v = v(q)[n] / v(vdds)[n]
   set q1 = $&q1v
@@ -81,7 +83,7 @@ repeat 8
     alter @vseta[dc] = x
     alter @vsetb[dc] = 0
   end
-  tran 50p $&t_all
+  tran 100p $&t_all
   let n = length(time) - 1
   let q1v = v(q)[n] / v(vdds)[n]
   set q1 = $&q1v
@@ -112,7 +114,7 @@ else
   alter @vseta[dc] = x
   alter @vsetb[dc] = 0
 end
-tran 50p $&t_all
+tran 100p $&t_all
 let n = length(time) - 1
 let dvpv = v(bl)[n] - v(blb)[n]
 set dvp = $&dvpv
@@ -125,7 +127,7 @@ else
   alter @vseta[dc] = x
   alter @vsetb[dc] = 0
 end
-tran 50p $&t_all
+tran 100p $&t_all
 let n = length(time) - 1
 let dvnv = v(bl)[n] - v(blb)[n]
 set dvn = $&dvnv
@@ -150,7 +152,7 @@ repeat 4
     alter @vseta[dc] = x
     alter @vsetb[dc] = 0
   end
-  tran 50p $&t_all
+  tran 100p $&t_all
   let n = length(time) - 1
   let e1v = v(err)[n] / v(vdds)[n]
   set e1 = $&e1v
@@ -173,7 +175,7 @@ repeat 4
     alter @vseta[dc] = x
     alter @vsetb[dc] = 0
   end
-  tran 50p $&t_all
+  tran 100p $&t_all
   let n = length(time) - 1
   let e1v = v(err)[n] / v(vdds)[n]
   set e1 = $&e1v

@@ -1,9 +1,5 @@
-"""The process kit: where sky130A lies, its device names and the size limits of the devices used here."""
+"""The process kit: its device names, the size limits of the devices used here, their mismatch."""
 
-import os
-from pathlib import Path
-
-KIT = "sky130A"
 PREFIX = "sky130_fd_pr__"
 
 # Smallest drawn W and L (um) that the kit's ngspice models accept ("could not find a valid
@@ -19,14 +15,6 @@ W_MAX_UM = 20.0
 L_MAX_UM = 10.0
 NF_MAX = 16
 M_MAX = 16
-
-
-def pdk_root():
-    """$PDK_ROOT, which must hold sky130A."""
-    root = os.environ.get("PDK_ROOT", "")
-    if not root or not Path(root, KIT).is_dir():
-        raise RuntimeError(f"PDK_ROOT={root!r} holds no {KIT}: set PDK_ROOT to the folder that has {KIT}/")
-    return Path(root)
 
 
 def check_device(name, model, w_um, l_um, nf=1, m=1):

@@ -63,12 +63,12 @@ when `$PDK_ROOT` is unset or holds no `sky130A`.
 | path | holds |
 |---|---|
 | `README.md`, `pyproject.toml`, `Makefile`, `.ci/run`, `.gitignore` | this file, the Python package, the build, CI |
-| `mesial_strobe/` | the tool: `units.py` (SPICE suffixes), `kit.py` (`$PDK_ROOT`, model includes per corner), `netlist.py` (the csamp netlist from its sizing JSON) |
+| `mesial_strobe/` | the tool: `units.py` (SPICE suffixes), `kit.py` (`$PDK_ROOT`, device limits, A_VT), `netlist.py` (the csamp netlist from its sizing JSON), `figures.py` (reads the benches' figures back for the cross-checks) |
 | `cells/` | SPICE netlists (schematics) and `csamp.sizing.json`, the one source of csamp's sizes |
-| `layout/magic/` | Magic Tcl of the leaf cells (`csamp.tcl`) |
+| `layout/magic/` | Magic Tcl: `csamp_core.tcl` (swap switches, latch, output buffers), `csamp_logic.tcl` (input buffers, swap control, captures, ERR), `csamp.tcl` (the top cell; what `make gds` runs), `lib.tcl` (shared procs) |
 | `benches/` | ngspice decks of the rows (`offset.sp`, `resolve.sp`) |
 | `signoff/` | `sacol.toml`, `sacol.limits.toml` (locked copy), `pending` |
-| `tests/` | pytest; `tests/faults/*.patch` (planted faults); `tests/after_signoff/` (checks on signoff's results) |
+| `tests/` | pytest: the generator (`test_netlist.py`), the benches on a stub comparator (`test_benches.py`, `fixtures/`), the figure readers (`test_figures.py`), `units.py`; `tests/faults/*.patch` (planted faults); `tests/after_signoff/` (cross-checks on signoff's results) |
 | `docs/` | `review.md` (the review table), `datasheet.md` (figures) |
 | `build/` | made by make and `.ci/run` (venv, GDS, signoff output); never committed |
 
