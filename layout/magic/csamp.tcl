@@ -9,14 +9,17 @@
 # The logic's outline is centred under the core's axis. Between them a
 # channel carries SAEI G_STR G_SWP DN DP VDDS VSS: met2 down from each core
 # pin and up from each logic pin, one met1 track per net (a dogleg where the
-# order of the pins would make the verticals cross). The log lists the tracks.
+# order of the pins would make the verticals cross). Where every logic pin
+# lies under its core pin (csamp_logic.tcl puts them there when it can), the
+# channel is one pitch of straight met2. The log lists the tracks.
 # The logic's pins and outline come from ::csamp_logic::pin and
 # ::csamp_logic::outline (nm), which csamp_logic.tcl leaves: SAEI G_STR
 # G_SWP DN DP as met2 stubs at its top edge, VDDS and VSS as met2 stubs there
 # or full-width met1 rails (reached by a met2 riser where the logic has no
 # met2), SAE SWT Q ERR on any metal (labelled here on the same shape).
-# Top-cell ports, in the subckt's order: BL BLB SAE SWT Q ERR VDDS VSS;
-# plain labels on DN DP SAEI G_STR G_SWP for benches.
+# Top-cell ports, in the subckt's order: BL BLB SAE SWT Q ERR VDDS VSS (BL
+# and BLB on met3 at the top edge); plain labels on DN DP SAEI G_STR G_SWP
+# for benches.
 # Until csamp_logic.tcl exists, the core is drawn alone.
 #
 # Settable before sourcing (for scratch runs): ms::magdir (build/mag),
@@ -44,6 +47,17 @@ proc csamp::logic_pins {names} {
         dict set out $n [list [list [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]] $layer]
     }
     return $out
+}
+
+# Does csamp_logic have LAYER in the box (its coordinates)?
+proc csamp::logic_has {layer x1 y1 x2 y2} {
+    load csamp_logic
+    select clear
+    box values $x1 $y1 $x2 $y2
+    select area $layer
+    set hit [expr {[llength [lindex [what -list] 0]] > 0}]
+    select clear
+    return $hit
 }
 
 # Is there met2 or via1 of csamp_logic in the box (its coordinates)?
@@ -208,8 +222,21 @@ proc csamp::draw {have_logic} {
                 error "csamp: csamp_logic pin $n is on $layer; expected met2 at the top edge"
             }
         }
-        set order [csamp::channel $nets $core_x $logic_x \
-                       [expr {$lx1 + $dx + [ms::i 0.4]}] [expr {$lx2 + $dx - [ms::i 0.4]}]]
+        # Where every logic pin lies under its core pin, the nets drop straight
+        # through a gap of one pitch and take no track.
+        # The gap is then bridged with n-well: csamp_core's bottom rail is in
+        # n-well, and so must the logic's top edge be (checked at its middle).
+        set straight [csamp::logic_has nwell [expr {($lx1 + $lx2) / 2 - 10}] [expr {$ly2 - 10}] \
+                          [expr {($lx1 + $lx2) / 2 + 10}] $ly2]
+        foreach n $nets {
+            if {[dict get $core_x $n] != [dict get $logic_x $n]} { set straight 0 }
+        }
+        if {$straight} {
+            set order {}
+        } else {
+            set order [csamp::channel $nets $core_x $logic_x \
+                           [expr {$lx1 + $dx + [ms::i 0.4]}] [expr {$lx2 + $dx - [ms::i 0.4]}]]
+        }
         set ntr [llength $order]
         # Channel: tracks at TP pitch; the logic's top one pitch under the lowest.
         set ytr0 [expr {$ybot - $TP * $ntr}]
@@ -217,6 +244,19 @@ proc csamp::draw {have_logic} {
         load csamp
         getcell csamp_logic child 0 0 parent $dx $dy
         identify XLOGIC
+        if {$straight} {
+            set hw $::csamp_core::halfwidth
+            ms::rect nwell [expr {max($lx1 + $dx, -$hw)}] [expr {$ly2 + $dy}] \
+                [expr {min($lx2 + $dx, $hw)}] $ybot
+            foreach n $nets {
+                lassign [dict get $riser_y $n] yr rail
+                set yr [expr {$yr + $dy}]
+                set x [dict get $core_x $n]
+                ms::vwire metal2 $x $yr $ybot $W2
+                if {$rail} { ms::via1 $x $yr h v }
+                puts [format "csamp channel: %-5s straight at x %7.3f um" $n [expr {$x / 200.0}]]
+            }
+        }
         set k 0
         foreach sn $order { dict set track [lindex $sn 0] [expr {$ytr0 + $TP * $k}]; incr k }
         set k 0
@@ -255,9 +295,10 @@ proc csamp::draw {have_logic} {
     set pw [expr {$W2 / 2}]
     set pl [ms::i 0.3]
     set xbl $::csamp_core::xbl
+    set p3 [ms::i 0.15]
     foreach {n x i} [list BL -$xbl 1 BLB $xbl 2] {
-        ms::rect metal2 [expr {$x - $pw}] [expr {-$pl}] [expr {$x + $pw}] 0
-        ms::pin metal2 [expr {$x - $pw}] [expr {-$pl}] [expr {$x + $pw}] 0 $n $i
+        ms::rect metal3 [expr {$x - $p3}] [expr {-$pl}] [expr {$x + $p3}] 0
+        ms::pin metal3 [expr {$x - $p3}] [expr {-$pl}] [expr {$x + $p3}] 0 $n $i
     }
     if {$have_logic} {
         set i 3

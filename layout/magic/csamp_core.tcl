@@ -2,7 +2,10 @@
 # inverters) of cells/csamp.spice; every W, L and model comes from
 # cells/csamp.sizing.json (set ::csamp_sizing first to read another file).
 # Sourced from the repo root by layout/magic/csamp.tcl; needs lib.tcl.
-# Devices are the kit's gencells, one finger each (nf = 1, m = 1).
+# Devices are the kit's gencells, one finger each (nf = 1, m = 1), drawn
+# without gate contacts and with li-only source/drain stripes: this script
+# draws the gate contacts where the wiring wants them, and the latch nets
+# never leave li.
 #
 # Ports, in the subckt's order: BL BLB SAEI G_STR G_SWP DN DP VDDS VSS.
 #
@@ -11,44 +14,55 @@
 # the size and the pins and leaves them in
 #   ::csamp_core::pin(NAME) = {x y}   bottom pins, internal units (5 nm)
 #   ::csamp_core::ybot                the bottom edge (the cell's lowest shape)
-#   ::csamp_core::xbl                 BL at x = -xbl, BLB at +xbl (top edge)
+#   ::csamp_core::xbl                 BL at x = -xbl, BLB at +xbl (met3, top edge)
 #   ::csamp_core::halfwidth           the cell spans -halfwidth .. +halfwidth
-# All seven bottom pins are met2 lines 0.20 um wide ending on the bottom
-# edge. Their order, left to right, and x for the sizes at the time of
-# writing (um; they move with the sizes, read the variables):
+# The seven bottom pins are met2 lines 0.20 um wide ending on the bottom
+# edge, 0.84 um apart in csamp_logic's order, so that csamp_logic can put
+# its top pins under them and the channel between the cells is straight:
 #
-#   | pin   | x      | net                                        |
-#   |-------|--------|--------------------------------------------|
-#   | G_STR | -3.180 | gate of XMS1/XMS2 (straight)               |
-#   | VSS   | -2.760 | strap to the core's VSS rails              |
-#   | DN    | -2.075 | NOT(OUTN)                                  |
-#   | SAEI  |  0     | latch clock (high: evaluate)               |
-#   | DP    | +2.075 | NOT(OUTP)                                  |
-#   | VDDS  | +2.760 | strap to the core's VDDS rails             |
-#   | G_SWP | +3.180 | gate of XMS3/XMS4 (swapped)                |
+#   | pin   | x (um) | net                                   |
+#   |-------|--------|---------------------------------------|
+#   | VSS   | -2.52  | strap to the VSS rail between rows I and N |
+#   | G_STR | -1.68  | gate of XMS1/XMS2 (straight)          |
+#   | DN    | -0.84  | NOT(OUTN)                             |
+#   | SAEI  |  0     | latch clock (high: evaluate)          |
+#   | DP    | +0.84  | NOT(OUTP)                             |
+#   | G_SWP | +1.68  | gate of XMS3/XMS4 (swapped)           |
+#   | VDDS  | +2.52  | the bottom VDDS rail                  |
 #
-# csamp.tcl routes a channel between the two cells (one met1 track per net,
-# met2 verticals), so the logic's pins need not sit under these; it expects
-# from csamp_logic.tcl: ::csamp_logic::outline {x1 y1 x2 y2} and
-# ::csamp_logic::pin(NAME) {layer x1 y1 x2 y2} in nm; SAEI G_STR G_SWP DN DP
-# as met2 at the logic's top edge; VDDS and VSS as met2 at the top edge or
-# as full-width met1 rails (reached by a met2 riser where the logic has no
-# met2 between the rail and its top edge); SAE SWT Q ERR on any metal.
+# csamp.tcl routes a channel between the two cells where a logic pin is not
+# under its core pin; it expects from csamp_logic.tcl:
+# ::csamp_logic::outline {x1 y1 x2 y2} and ::csamp_logic::pin(NAME)
+# {layer x1 y1 x2 y2} in nm; SAEI G_STR G_SWP DN DP as met2 at the logic's
+# top edge; VDDS and VSS as met2 at the top edge or as full-width met1 rails;
+# SAE SWT Q ERR on any metal.
 #
 # Floor plan, top to bottom (left half; the right half is its mirror image
-# with BL->BLB, INP->INN, X->Y, OUTN->OUTP, DN->DP, G_STR->G_SWP gates):
-#   n-well A: VDDS tap rail; BL strap; XMS1 (BL-INP, G_STR) XMS3 (BL-INN, G_SWP)
-#   met1 tracks: G_SWP (gate row), G_STR, G_SWP, VSS shield, INP, INN
-#   VSS tap rail
-#   XM1 (gate INP on top, drain X outside, source TAIL inside); TAIL strap
-#   XM3 (X outside, OUTN inside), XMT in the middle (SAEI)
-#   gate lines XM3-XM5 and XM4-XM6 with the two cross wires
-#   n-well B: XM5 (OUTN) XMR1 (OUTN reset); VDDS tap rail;
-#             XMR3 (X reset); SAEI strap; XMBP1 (DN outside, source SAEI inside)
-#   XMBN1 (DN outside, VSS inside); VSS tap rail (bottom edge)
-# Vertical wires are met2, horizontal ones met1. INP and INN, X and Y,
-# OUTN and OUTP are drawn as mirror images of each other; the two nets of a
-# pair differ only in the height of their crossing track.
+# with BL<->BLB, INP->INN, X->Y, OUTN->OUTP, DN->DP, G_STR->G_SWP wiring):
+#   BL (met3) down onto the switches; BLB's crossing (met2) and BL's (met3) over the rail
+#   n-tap VDDS rail; G_STR li strap; switch gate contacts and the G_SWP li strap
+#   row S (n-well):  XMS1 [BL | G_STR | INP]  XMS4 [INP | G_SWP | BLB]
+#   INP li strap; SAEI met1 line (gates of XMT, XMR3, XMR4)
+#   row I: XMR3 [VDDS | SAEI | X] (n-well)  XM1 [X | INP | TAIL]  XMT [TAIL | SAEI | VSS] (centre)
+#   X li line; p-tap VSS rail (its li broken where X crosses)
+#   row N:          XMBN1 [DN | OUTN | VSS]                     XM3 [OUTN | OUTP | X]
+#   gap: gate columns XM3-XM5 and XMBN1-XMBP1 (poly); OUTN and OUTP li lines
+#   row P (n-well): XMBP1 [DN | OUTN | SAEI]  XMR1 [VDDS | SAEI | OUTN]  XM5 [OUTN | OUTP | VDDS]
+#   SAEI met1 line (gate of XMR1, source of XMBP1); met1 DN, G_STR, VSS to their pins; n-tap VDDS rail
+#   met2 up the side, outside in: G_STR (to its strap), VSS (to its rail), DN (from the inverter)
+# Why: OUTN joins XM3, XM5, XMR1 and the gates of XM4, XM6, XMBN1, XMBP1
+# within the gap between rows N and P, on li only: the drains of each side
+# meet on a short vertical li, and each side's drain net runs on one li line
+# (OUTN on y1, OUTP on y2) to the other side's gate column and to its own
+# inverter's gate column, which carry poly contacts on those lines. X runs on
+# one li line from XMR3 over XM1 to XM3. INP joins the adjacent drains of
+# XMS1 and XMS4 over XM1's gate. The latch and its inverters sit next to
+# csamp_logic, so DN, DP and SAEI (on the path from SAE to DN/DP) stay short;
+# G_STR and G_SWP, which do not move while SAE rises, climb the sides to the
+# switches, and the bitlines come straight down onto them. G_STR and G_SWP
+# stay above row S, INP and INN below it; every G_STR and G_SWP shape near
+# row S has a twin on the other side (unconnected where the net needs only
+# one), so INP and INN see the same coupling to each.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -57,6 +71,58 @@ namespace eval csamp_core {
     variable xbl
     variable ybot
     variable halfwidth
+}
+
+# Gate contact of a gencell drawn without one: poly from the gate's end
+# (side t or b) to YP, across to XP, and a poly contact there. The poly
+# between the gate's end and the contact is one block: no poly notch.
+# (Internal units: 33 and 27 are half the 0.33 x 0.27 um poly head, 10 the
+# 0.05 um overlap into the gate's end.)
+proc csamp_core::gate {inst side xp yp} {
+    upvar #0 ms::dev dev
+    lassign $dev($inst,g) gx1 gy1 gx2 gy2
+    lassign $dev($inst,p) px1 py1 px2 py2
+    set xg [expr {($gx1 + $gx2) / 2}]
+    set hn [expr {max(15, min($gx2 - $gx1, 66) / 2)}]
+    set ye [expr {$side eq "t" ? $py2 - 10 : $py1 + 10}]
+    set yf [expr {$side eq "t" ? $yp + 27 : $yp - 27}]
+    ms::rect poly [expr {min($xg - $hn, $xp - 33)}] $ye [expr {max($xg + $hn, $xp + 33)}] $yf
+    ms::pc $xp $yp
+}
+
+# li from a stripe {xc x1 x2 y1 y2} to Y, as far as it goes beyond the stripe.
+proc csamp_core::stub {st y} {
+    lassign $st xc x1 x2 y1 y2
+    ms::rect locali $x1 [expr {min($y - 17, $y1)}] $x2 [expr {max($y + 17, $y2)}]
+}
+
+# Poly column joining the gates of NINST and PINST (either above the other),
+# with a poly bar to a contact at XP YP in the gap between them; where the
+# bar comes within 0.21 um of a gate's end, the space between is filled.
+proc csamp_core::column {ninst pinst xp yp} {
+    upvar #0 ms::dev dev
+    lassign $dev($ninst,g) nx1 ny1 nx2 ny2
+    lassign $dev($pinst,g) qx1 qy1 qx2 qy2
+    lassign $dev($ninst,p) - npy1 - npy2
+    lassign $dev($pinst,p) - ppy1 - ppy2
+    # the facing poly ends: lower device's top, upper device's bottom
+    if {$ny1 > $qy1} {
+        set ylo [expr {$ppy2 - 10}]; set yhi [expr {$npy1 + 10}]
+    } else {
+        set ylo [expr {$npy2 - 10}]; set yhi [expr {$ppy1 + 10}]
+    }
+    set xg [expr {($nx1 + $nx2) / 2}]
+    set w [expr {max(30, min($nx2 - $nx1, $qx2 - $qx1))}]
+    set h [expr {$w / 2}]
+    ms::rect poly [expr {$xg - $h}] $ylo [expr {$xg + $h}] $yhi
+    set xa [expr {min($xg - $h, $xp - 33)}]
+    set xb [expr {max($xg + $h, $xp + 33)}]
+    set ya [expr {$yp - 27}]
+    set yb [expr {$yp + 27}]
+    if {$ya - $ylo < 52} { set ya $ylo }
+    if {$yhi - $yb < 52} { set yb $yhi }
+    ms::rect poly $xa $ya $xb $yb
+    ms::pc $xp $yp
 }
 
 proc csamp_core::draw {sizing} {
@@ -73,354 +139,345 @@ proc csamp_core::draw {sizing} {
     snap internal
     box values 0 0 0 0
 
-    # Rules and pitches used below (um -> internal units).
-    set SP   [ms::i 0.14]   ;# met1 / met2 spacing
-    set DG   [ms::i 0.35]   ;# diffusion gap between devices in one row
-    set TW   [ms::i 0.26]   ;# met1 strap width (fits a via1 pad)
-    set TP   [ms::i 0.42]   ;# met1 track pitch
-    set W1   [ms::i 0.17]   ;# met1 wire width
-    set W2   [ms::i 0.20]   ;# met2 wire width
-    set VH   [ms::i 0.16]   ;# half of a via1 pad's long side
-    set RH   [ms::i 0.17]   ;# half of a tap rail's met1
-    set TH   [ms::i 0.205]  ;# half of a tap's diffusion
-    set TD   [ms::i 0.30]   ;# tap diffusion to device diffusion
-    set NWE  [ms::i 0.18]   ;# n-well enclosure of p-diffusion and n-tap
-    set JOG  [ms::i 0.30]   ;# outward jog of the latch gate lines
-    set GT   [ms::i 0.30]   ;# gate-contact met1 to a tap rail's met1 (licon.14)
+    # Rules (um -> internal units, 5 nm).
+    set DG  [ms::i 0.35]   ;# diffusion to diffusion in one row (0.27 rule)
+    set NS  [ms::i 0.34]   ;# ndiff to n-well
+    set NW  [ms::i 0.18]   ;# n-well around pdiff and n-tap
+    set LP  [ms::i 0.34]   ;# li pitch (0.17 wide, 0.17 apart)
+    set LC  [ms::i 0.255]  ;# li centre line to the edge of other li
+    set PD  [ms::i 0.32]   ;# diffusion edge to a poly contact's centre (licon 0.235 from diffusion)
+    set TH  [ms::i 0.205]  ;# half of a tap strip
+    set TD  [ms::i 0.27]   ;# tap to diffusion
+    set RH  [ms::i 0.17]   ;# half of a rail's met1
+    set W2  [ms::i 0.20]   ;# met2 wire width
+    set W3  [ms::i 0.30]   ;# met3 wire width
+    set M1  [ms::i 0.23]   ;# met1 line width (an mcon's pad)
+    set T1  [ms::i 0.42]   ;# met1 / met2 track pitch
+    set XC  [ms::i 0.32]   ;# latch gate contacts at +-XC (npc 0.27 apart)
+    set PP  [ms::i 0.84]   ;# bottom pin pitch
 
-    # Device cells: gate contact on one side, the other side free for met1.
-    set c_sw  [ms::device sw     $sizing topc 0 botc 1]
-    set c_in  [ms::device in     $sizing topc 1 botc 0]
-    set c_t   [ms::device tail   $sizing topc 0 botc 1]
-    set c_nx  [ms::device nx     $sizing topc 0 botc 1]
-    set c_px  [ms::device px     $sizing topc 1 botc 0]
-    set c_rt  [ms::device rst    $sizing topc 1 botc 0]
-    set c_rb  [ms::device rst    $sizing topc 0 botc 1]
-    set c_bp  [ms::device obuf_p $sizing topc 0 botc 1]
-    set c_bn  [ms::device obuf_n $sizing topc 1 botc 0]
+    # Device cells (no gate contacts, li stripes).
+    foreach {k group} {sw sw in in t tail nx nx px px rt rst bp obuf_p bn obuf_n} {
+        set c($k) [ms::device $group $sizing]
+    }
     load csamp_core
-
-    # Stripe offset s (origin to right stripe) and half diffusion width h.
-    foreach {k c} [list sw $c_sw in $c_in t $c_t nx $c_nx px $c_px rt $c_rt \
-                       rb $c_rb bp $c_bp bn $c_bn] {
-        set s($k) [lindex [ms::geom $c s] end 0]
-        set h($k) [lindex [ms::geom $c d] 2]
+    # Stripe offset s, half diffusion width h, diffusion height w, li beyond
+    # the diffusion at the stripe ends e.
+    foreach k [array names c] {
+        lassign [ms::geom $c($k) d] dx1 dy1 dx2 dy2
+        set s($k) [lindex [ms::geom $c($k) s] end 0]
+        set h($k) [expr {($dx2 - $dx1) / 2}]
+        set w($k) [expr {$dy2 - $dy1}]
+        set e($k) [expr {[lindex [ms::geom $c($k) s] end 4] - $dy2}]
     }
 
-    # ---- x plan (right half positive; the left half is mirrored) ----
-    # Every column follows from xA, the x of the INP/INN gate lines (XM1/XM2
-    # origins): X/Y lines on the pair's outer stripes, XM3/XM4 sources on
-    # them, OUTN/OUTP on XM3/XM4's inner stripes, XM5/XM6 drains on those.
-    # xA is the larger of what the switch row gives and what each lower row
-    # needs to fit between the axis and its lines.
-    set DNO [ms::i 0.42]                  ;# OUTN line to the DN line
-    set d2 [expr {max($h(sw) + $DG / 2, $s(sw) + [ms::i 0.42])}]
-    set d1 [expr {$d2 + 2 * $h(sw) + $DG}]
-    set k [expr {$s(in) - 2 * $s(nx)}]    ;# xN = xA + k
-    set xA [expr {max($d1 - $s(sw), \
-        $h(in) + $DG / 2, \
-        $h(t) + $DG + $h(nx) + $s(nx) - $s(in), \
-        2 * $h(rt) + 3 * $DG / 2 + $h(px) - $s(px) - $k, \
-        $h(rb) + $DG / 2 + $s(rb) - $s(in), \
-        $h(bp) + $DG / 2 - $DNO + $s(bp) - $k, \
-        $h(bn) + $DG / 2 - $DNO + $s(bn) - $k)}]
-    set d1 [expr {$xA + $s(sw)}]          ;# outer switches move out if the rows below need it
-    set xX [expr {$xA + $s(in)}]          ;# X / Y lines
-    set c3 [expr {$xX - $s(nx)}]          ;# XM3 / XM4 origins
-    set xN [expr {$c3 - $s(nx)}]          ;# OUTN / OUTP lines
-    set c5 [expr {$xN + $s(px)}]          ;# XM5 / XM6 origins
-    set cr1 [expr {$c5 - $h(px) - $DG - $h(rt)}]   ;# XMR1 / XMR2 origins
-    set cr3 [expr {$xX - $s(rb)}]         ;# XMR3 / XMR4 origins (drain on X)
-    set xDN [expr {$xN + $DNO}]           ;# DN / DP lines, outside OUTN / OUTP
-    set g   [expr {$xDN - $s(bp)}]        ;# XMBP1 origin: drain (outer stripe) on DN
-    set cbn [expr {$xDN - $s(bn)}]        ;# XMBN1 origin: drain (outer stripe) on DN
-    # Supply straps next to the X/Y lines, the gate lines G_STR (left) and
-    # G_SWP (right) outside them: each INP/INN gate line then has a supply
-    # between itself and the nearer switch gate line, on both sides alike.
-    set xe  [expr {max($xX, $d1 + $s(sw)) + [ms::i 0.42]}]   ;# VSS (left) / VDDS (right), clear of BL/BLB
-    set xg  [expr {$xe + [ms::i 0.42]}]   ;# G_STR / G_SWP (below the switches only)
-    set xr  [expr {$xe + $VH}]            ;# rail ends
-    set xt  [expr {$xe - [ms::i 0.45]}]   ;# tap ends
-    set xbl [expr {$d1 + $s(sw)}]
+    # ---- x plan (magnitudes; the left half is at -x) ----
+    # Latch: XM3/XM5 at a3, their drains outside; the cross contacts at XC
+    # must clear the drain li of the other side.
+    set a3 [expr {max($DG / 2 + $h(nx), $DG / 2 + $h(px), $XC + [ms::i 0.42] - min($s(nx), $s(px)))}]
+    set ar1 [expr {$a3 + $h(px) + $DG + $h(rt)}]       ;# XMR1, drain (inside) next to XM5's
+    set abp [expr {max($ar1 + $h(rt) + $DG + $h(bp), $a3 + $h(nx) + $DG + $h(bn))}]
+    set sdn [expr {min($s(bn), $s(bp))}]
+    set ai  [expr {min($abp, $abp + $sdn - [ms::i 0.42])}]   ;# inverter gate contact, inside the DN li
+    set jr  [expr {max(0, [ms::i 0.42] - $s(rt))}]            ;# reset gate contacts move inside, off the VDDS li
+    # Row I: XMT at the centre, XM1 beside it, XMR3 in an n-well outside.
+    set a1  [expr {$h(t) + $DG + $h(in)}]
+    # Row S: XMS4's inner (BLB) stripe 0.42 um from the axis at least (the
+    # met3 landings of BLB and BL there 0.3 um apart), the pair centred over
+    # XM1 where it fits.
+    set as4 [expr {max($a1 - $DG / 2 - $h(sw), $h(sw) + $DG / 2, [ms::i 0.42] + $s(sw))}]
+    set as1 [expr {$as4 + 2 * $h(sw) + $DG}]
+    set xgs [expr {$as1}]                                ;# G_STR strap ends
+    # XMR3's VDDS li rises past row S: a li pitch outside its outermost stripe.
+    set ar3 [expr {max($a1 + $h(in) + $NS + $NW + $h(rt), $as1 + $s(sw) + $LP - $s(rt))}]
+    # Corridors (met2) outside the rows: DN/DP from the inverters down;
+    # VSS (left) / VDDS (right) one track out; G_STR (left) / G_SWP (right)
+    # outermost, clear of the bitline stacks of row S.
+    set xe [expr {max($abp + $h(bp) + $NW, $ar1 + $h(rt) + $NW, $a3 + $h(px) + $NW, \
+                      $ar3 + $h(rt) + $NW, $as1 + $h(sw) + $NW)}]
+    set aDN [expr {$abp + $s(bn)}]
+    set aVS [expr {max($aDN + $T1, $as1 + $s(sw) + [ms::i 0.40])}]
+    set aG  [expr {$aVS + $T1}]
+    set halfwidth [expr {max($xe, $aG + [ms::i 0.25])}]
+    set hw $halfwidth
+    set xbl [expr {$as1 + $s(sw)}]                       ;# BL, BLB over the outer switches' stripes
 
-    # ---- n-well A: VDDS rail, BL strap, switches ----
-    set yVT [expr {-($TH + $NWE)}]
-    ms::tap_rail n $yVT -$xt $xt
-    ms::hwire metal1 $yVT -$xr $xr [expr {2 * $RH}]
-    set yBL [expr {$yVT - $RH - $SP - $TW / 2}]
-    set ySt [expr {$yBL - $TW / 2 - [ms::i 0.17]}]
-    set oy [ms::oy $c_sw t $ySt]
-    ms::place XMS1 $c_sw -$d1 $oy
-    ms::place XMS3 $c_sw -$d2 $oy
-    ms::place XMS4 $c_sw $d2 $oy
-    ms::place XMS2 $c_sw $d1 $oy
-    # BL to the left stripes of XMS1, XMS3; BLB to the right stripes of XMS4, XMS2.
-    foreach {net a b side} {BL XMS1 XMS3 0 BLB XMS4 XMS2 1} {
-        set sa [lindex $dev($a,s) $side]
-        set sb [lindex $dev($b,s) $side]
-        foreach st [list $sa $sb] {
-            lassign $st xc x1 x2 y1 y2
-            ms::rect metal1 $x1 $y2 $x2 $yBL
-        }
-        ms::hwire metal1 $yBL [lindex $sa 1] [lindex $sb 2] $TW
+    # ---- y plan, bottom up from 0 (shifted to a top edge at 0 below) ----
+    set yVB [expr {$TH + $NW}]                           ;# bottom VDDS rail
+    set yT1 [expr {$yVB + [ms::i 0.44]}]                 ;# VSS met1
+    set yT2 [expr {$yT1 + $T1}]                          ;# G_STR / G_SWP met1
+    set yT3 [expr {$yT2 + $T1}]                          ;# DN / DP met1
+    set yS  [expr {$yT3 + $T1}]                          ;# SAEI met1 under row P
+    # Row P: tops aligned (facing the latch gap); XMR1's gate on the SAEI line or above it.
+    set yPt [expr {$yS + $PD + max($w(px), $w(rt), $w(bp))}]
+    set y2  [expr {$yPt + max($e(px) + $LC, $PD)}]       ;# OUTP line
+    set y1  [expr {$y2 + $LP}]                           ;# OUTN line
+    set yNb [expr {$y1 + max($LC + $e(nx), [ms::i 0.275])}]  ;# row N bottoms (licon 0.19 from ndiff)
+    set yNt [expr {$yNb + max($w(nx), $w(bn))}]
+    set yR  [expr {$yNt + $TH + $TD}]                    ;# VSS rail
+    set yX  [expr {$yR + $LP}]                           ;# X line
+    # Row I: bottoms aligned over the X line, XMR3's n-well 0.34 um from the p-tap.
+    set yIb [expr {max($yX + $LC + $e(in), $yR + $TH + $NS + $NW)}]
+    # TAIL met1 strap high in the stripes; XMT's VSS mcon under it.
+    set yT  [expr {$yIb + min($w(in), $w(t)) - [ms::i 0.145]}]
+    set yv  [expr {min($yIb + [ms::i 0.145], $yT - [ms::i 0.40])}]
+    if {$yv - 17 - $LC < $yX && $a3 - $s(nx) - $s(t) < $LP} {
+        set d [expr {$yX - ($yv - 17 - $LC)}]
+        set yIb [expr {$yIb + $d}]
+        set yT  [expr {$yT + $d}]
+        set yv  [expr {$yv + $d}]
     }
-    ms::via1 -$xbl $yBL h v
-    ms::via1 $xbl $yBL h v
-    ms::vwire metal2 -$xbl $yBL 0 $W2
-    ms::vwire metal2 $xbl $yBL 0 $W2
-    set ySb [lindex $dev(XMS1,d) 1]       ;# switch diffusion bottom
-    set nwA_bot [expr {min($ySb - $NWE, [lindex $dev(XMS1,bb) 1])}]
-    # INP/INN leave the switches on met2 from the lower end of their stripes.
-    set yVs [expr {$ySb + $VH}]
-    foreach st [list [lindex $dev(XMS1,s) 1] [lindex $dev(XMS3,s) 1] \
-                    [lindex $dev(XMS4,s) 0] [lindex $dev(XMS2,s) 0]] {
-        ms::via1 [lindex $st 0] $yVs v v
+    set yIt [expr {$yIb + max($w(in), $w(t), $w(rt))}]
+    set yS2 [expr {$yIt + $PD + [ms::i 0.30]}]           ;# SAEI line over row I's gates
+    set yP1 [expr {$yS2 + $LP}]                          ;# INP strap
+    set ySb [expr {$yP1 + $LC + $e(sw)}]                 ;# row S bottoms
+    set ySt [expr {$ySb + $w(sw)}]
+    set yPS [expr {$ySt + $PD}]                          ;# switch gate contacts, G_SWP strap
+    set yG2 [expr {$yPS + $T1}]                          ;# G_STR strap
+    set yVT [expr {$yG2 + [ms::i 0.45]}]                 ;# top VDDS rail
+    set yb  $yVT                                         ;# BLB met2, over the rail (shielded from G)
+    set ya  [expr {$yb + [ms::i 0.62]}]                  ;# BL met3, 0.3 um over BLB's via2
+    set ytop [expr {max($yVT + $TH + $NW, $ya + $W3 / 2 + [ms::i 0.05])}]
+    foreach v {yVB yT1 yT2 yT3 yS yPt y2 y1 yNb yNt yR yX yIb yT yv yIt yS2 yP1 ySb ySt yPS yG2 yb ya yVT} {
+        set $v [expr {[set $v] - $ytop}]
     }
-    # Tracks: L0 (pad row) G_SWP, L1 G_STR, L2 G_SWP to the right edge,
-    # L3 a VSS shield, L4 INP, L5 INN, then the VSS rail: INP and INN each
-    # have VSS on one side at the same spacing and each other on the other.
-    set gp $dev(XMS3,gb)
-    set yL0 [expr {([lindex $gp 1] + [lindex $gp 3]) / 2}]
-    set yL1 [expr {$yL0 - $TP}]
-    set yL2 [expr {$yL1 - $TP}]
-    set yL3 [expr {$yL2 - $TP}]
-    set yL4 [expr {$yL3 - $TP}]
-    set yL5 [expr {$yL4 - $TP}]
-    ms::hwire metal1 $yL3 -$xr $xr $TW
-    ms::rect metal1 [lindex $dev(XMS3,gb) 0] [lindex $gp 1] [lindex $dev(XMS4,gb) 2] [lindex $gp 3]
-    ms::via1 0 $yL0 h v
-    ms::vwire metal2 0 $yL2 $yL0 $W2
-    ms::via1 0 $yL2 h v
-    ms::hwire metal1 $yL2 0 $xg $TW
-    foreach i {XMS1 XMS2} {
-        lassign $dev($i,gb) x1 y1 x2 y2
-        ms::rect metal1 $x1 $y2 $x2 $yL1
-    }
-    ms::hwire metal1 $yL1 -$xg [lindex $dev(XMS2,gb) 2] $TW
-    # INP: A line at -xA (XMS1 -> XM1 gate), B line at +(d2 - s) (XMS4) to L4,
-    # carried on to L5 so that it is as long as INN's B line.
-    set xB [expr {$d2 - $s(sw)}]
-    ms::hwire metal1 $yL4 -$xA $xB $TW
-    ms::hwire metal1 $yL5 -$xB $xA $TW
-    ms::via1 -$xA $yL4 h v
-    ms::via1 $xB $yL4 h v
-    ms::via1 $xA $yL5 h v
-    ms::via1 -$xB $yL5 h v
-    ms::vwire metal2 $xB $yL5 $yVs $W2
-    ms::vwire metal2 -$xB $yL5 $yVs $W2
+    set ybot [expr {-$ytop}]
 
-    # ---- VSS rail, input pair ----
-    set yVS1 [expr {$yL5 - $TW / 2 - ($TP - $TW) - $RH}]
-    ms::tap_rail p $yVS1 -$xt $xt
-    ms::hwire metal1 $yVS1 -$xr $xr [expr {2 * $RH}]
-    # XM1/XM2: gate contact (plus its via pad) 0.14 um under the rail.
-    set gt [ms::geom $c_in gt]
-    set dtop [lindex [ms::geom $c_in d] 3]
-    set yInT [expr {$yVS1 - $RH - $GT - ([lindex $gt 1] + $TW - $dtop)}]
-    set oy [ms::oy $c_in t $yInT]
-    ms::place XM1 $c_in -$xA $oy
-    ms::place XM2 $c_in $xA $oy
-    foreach {i x} [list XM1 -$xA XM2 $xA] {
-        set yv [expr {[lindex $dev($i,gt) 1] + $TW / 2}]
-        ms::via1 $x $yv h v
-        ms::vwire metal2 $x $yv $yVs $W2
+    # ---- devices ----
+    # Keys: L/R side; Magic instances carry the schematic's names.
+    foreach sg {-1 1} L {L R} \
+            bp {XMBP1 XMBP2} r {XMR1 XMR2} p {XM5 XM6} bn {XMBN1 XMBN2} \
+            n {XM3 XM4} i {XM1 XM2} x {XMR3 XMR4} so {XMS1 XMS2} si {XMS4 XMS3} {
+        ms::place XMBP$L $c(bp) [expr {$sg * $abp}] [ms::oy $c(bp) t $yPt] $bp
+        ms::place XMR$L  $c(rt) [expr {$sg * $ar1}] [ms::oy $c(rt) t $yPt] $r
+        ms::place XMP$L  $c(px) [expr {$sg * $a3}]  [ms::oy $c(px) t $yPt] $p
+        ms::place XMBN$L $c(bn) [expr {$sg * $abp}] [ms::oy $c(bn) b $yNb] $bn
+        ms::place XMN$L  $c(nx) [expr {$sg * $a3}]  [ms::oy $c(nx) b $yNb] $n
+        ms::place XMI$L  $c(in) [expr {$sg * $a1}]  [ms::oy $c(in) b $yIb] $i
+        ms::place XMX$L  $c(rt) [expr {$sg * $ar3}] [ms::oy $c(rt) b $yIb] $x
+        ms::place XMSO$L $c(sw) [expr {$sg * $as1}] [ms::oy $c(sw) b $ySb] $so
+        ms::place XMSI$L $c(sw) [expr {$sg * $as4}] [ms::oy $c(sw) b $ySb] $si
     }
-    set yInB [lindex $dev(XM1,d) 1]
-    # TAIL strap under the pair.
-    set yTail [expr {$yInB - [ms::i 0.17] - $TW / 2}]
-    foreach st [list [lindex $dev(XM1,s) 1] [lindex $dev(XM2,s) 0]] {
-        lassign $st xc x1 x2 y1 y2
-        ms::rect metal1 $x1 $y1 $x2 $yTail
-    }
-    ms::hwire metal1 $yTail [lindex $dev(XM1,s) 1 1] [lindex $dev(XM2,s) 0 2] $TW
+    ms::place XMT $c(t) 0 [ms::oy $c(t) b $yIb]
 
-    # ---- XM3, XMT, XM4 (diffusion tops aligned) ----
-    set yCT [expr {$yTail - $TW / 2 - [ms::i 0.17]}]
-    ms::place XMT $c_t 0 [ms::oy $c_t t $yCT]
-    ms::place XM3 $c_nx -$c3 [ms::oy $c_nx t $yCT]
-    ms::place XM4 $c_nx $c3 [ms::oy $c_nx t $yCT]
-    # XMT: left stripe TAIL up to the strap; right stripe VSS on met2 up to the rail.
-    lassign [lindex $dev(XMT,s) 0] xc x1 x2 y1 y2
-    ms::rect metal1 $x1 $y2 $x2 $yTail
-    lassign [lindex $dev(XMT,s) 1] xc x1 x2 y1 y2
-    ms::via1 $xc [expr {$y2 - $VH}] v v
-    ms::vwire metal2 $xc [expr {$y2 - $VH}] $yVS1 $W2
-    ms::via1 $xc $yVS1 h v
-    # X / Y: met2 from the input pair's outer stripes down to XM3/XM4 and on to XMR3/XMR4.
-    ms::via1 -$xX [expr {$yInB + $VH}] v v
-    ms::via1 $xX [expr {$yInB + $VH}] v v
-    ms::via1 -$xX [expr {$yCT - $VH}] v v
-    ms::via1 $xX [expr {$yCT - $VH}] v v
-    # OUTN / OUTP leave XM3/XM4 on met2 from the lower end of the inner stripes.
-    set yCB [lindex $dev(XM3,d) 1]
-    ms::via1 -$xN [expr {$yCB + $VH}] v v
-    ms::via1 $xN [expr {$yCB + $VH}] v v
-    # SAEI from XMT's gate contact.
-    lassign $dev(XMT,gb) x1 y1 x2 y2
-    set ySA0 [expr {$y2 - $TW / 2}]
-    ms::via1 0 $ySA0 h v
+    # ---- latch gap (row N above, row P below): OUTN (left) on y1, OUTP (right) on y2 ----
+    foreach sg {-1 1} L {L R} {
+        set yo [expr {$sg < 0 ? $y1 : $y2}]              ;# this side's drain line
+        set yx [expr {$sg < 0 ? $y2 : $y1}]              ;# the other line
+        set k [expr {$sg < 0 ? 0 : 1}]                   ;# index of the outer stripe
+        set ki [expr {1 - $k}]
+        # drains: XM3/XM4, XM5/XM6 (outer stripes), XMR1/XMR2 (inner stripe) to the line
+        csamp_core::stub [lindex $dev(XMN$L,s) $k] $yo
+        csamp_core::stub [lindex $dev(XMP$L,s) $k] $yo
+        csamp_core::stub [lindex $dev(XMR$L,s) $ki] $yo
+        # the line: from this side's inverter contact to the other side's latch contact
+        ms::lih $yo [expr {$sg * $ai}] [expr {-$sg * $XC}]
+        # gate columns: latch (contact on the other line), inverter (on this line)
+        csamp_core::column XMN$L XMP$L [expr {$sg * $XC}] $yx
+        csamp_core::column XMBN$L XMBP$L [expr {$sg * $ai}] $yo
+        # DN / DP: the inverter drains (outer stripes) joined on the other line
+        set xdn [lindex $dev(XMBN$L,s) $k 0]
+        set xdp [lindex $dev(XMBP$L,s) $k 0]
+        csamp_core::stub [lindex $dev(XMBN$L,s) $k] $yx
+        csamp_core::stub [lindex $dev(XMBP$L,s) $k] $yx
+        ms::lih $yx $xdn [expr {$sg * $aDN}]
+        ms::lih $yx $xdp $xdn
+        ms::mcon [expr {$sg * $aDN}] $yx v
+        ms::via1 [expr {$sg * $aDN}] $yx v v
+        set ydl($L) $yx
+    }
 
-    # ---- gate lines and cross wires between the nfets and pfets ----
-    set yPad3 [expr {min([lindex $dev(XM3,gb) 1], $y2 - $TW)}]
-    set yJ1 [expr {$yPad3 - $SP - $W1 / 2}]
-    set yX1 [expr {$yJ1 - $TP}]
-    set yX2 [expr {$yX1 - $TP}]
-    set yJ2 [expr {$yX2 - $TP}]
-    # XM5/XM6 and XMR1/XMR2 hang from their gate contacts (plus via pad) under J2.
-    set gtp [ms::geom $c_px gt]
-    set gtr [ms::geom $c_rt gt]
-    set ypx [expr {$yJ2 - $W1 / 2 - $SP - ([lindex $gtp 3] - [lindex [ms::geom $c_px d] 3])}]
-    set yrt [expr {$yJ2 - $W1 / 2 - $SP - ([lindex $gtr 1] + $TW - [lindex [ms::geom $c_rt d] 3])}]
-    set yDT [expr {min($ypx, $yrt)}]
-    ms::place XM5 $c_px -$c5 [ms::oy $c_px t $yDT]
-    ms::place XM6 $c_px $c5 [ms::oy $c_px t $yDT]
-    ms::place XMR1 $c_rt -$cr1 [ms::oy $c_rt t $yDT]
-    ms::place XMR2 $c_rt $cr1 [ms::oy $c_rt t $yDT]
-    # Gate lines: XM3 -> jog out -> XM5 (left, OUTP); XM4 -> XM6 (right, OUTN).
-    foreach {n p sg} {XM3 XM5 -1 XM4 XM6 1} {
-        set xn [expr {([lindex $dev($n,gb) 0] + [lindex $dev($n,gb) 2]) / 2}]
-        set xp [expr {([lindex $dev($p,gt) 0] + [lindex $dev($p,gt) 2]) / 2}]
-        set xo [expr {$xn + $sg * $JOG}]
-        ms::vwire metal1 $xn [lindex $dev($n,gb) 1] $yJ1 $W1
-        ms::hwire metal1 $yJ1 [expr {min($xn, $xo) - $W1 / 2}] [expr {max($xn, $xo) + $W1 / 2}] $W1
-        ms::vwire metal1 $xo $yJ1 $yJ2 $W1
-        ms::hwire metal1 $yJ2 [expr {min($xo, $xp) - $W1 / 2}] [expr {max($xo, $xp) + $W1 / 2}] $W1
-        ms::vwire metal1 $xp $yJ2 [lindex $dev($p,gt) 3] $W1
-        set xo_$n $xo
+    # ---- under row P: SAEI line, VDDS down to the bottom rail ----
+    ms::hwire metal1 $yS [expr {-($abp - $s(bp))}] [expr {$abp - $s(bp)}] $M1
+    foreach sg {-1 1} L {L R} {
+        set k [expr {$sg < 0 ? 0 : 1}]
+        set ki [expr {1 - $k}]
+        # XMBP1 source (inner stripe) down to the line
+        set xs [lindex $dev(XMBP$L,s) $ki 0]
+        csamp_core::stub [lindex $dev(XMBP$L,s) $ki] $yS
+        ms::mcon $xs $yS h
+        # XMR1 gate under it, moved inside, on the line
+        set xg [expr {$sg * ($ar1 - $jr)}]
+        set yg [expr {[lindex $dev(XMR$L,d) 1] - $PD}]
+        csamp_core::gate XMR$L b $xg $yg
+        ms::liv $xg $yg $yS
+        ms::mcon $xg $yS h
+        # VDDS: XMR1 outer stripe, XM5 inner stripe down to the rail
+        csamp_core::stub [lindex $dev(XMR$L,s) $k] $yVB
+        csamp_core::stub [lindex $dev(XMP$L,s) $ki] $yVB
     }
-    # Cross wires: OUTP (left gate line to the OUTP line) on X1, OUTN on X2.
-    ms::hwire metal1 $yX1 [expr {$xo_XM3 - $W1 / 2}] $xN $TW
-    ms::via1 $xN $yX1 h v
-    ms::hwire metal1 $yX2 -$xN [expr {$xo_XM4 + $W1 / 2}] $TW
-    ms::via1 -$xN $yX2 h v
-    # SAEI strap over XMR1/XMR2's gate contacts, via at x = 0.
-    lassign $dev(XMR1,gt) x1 y1 x2 y2
-    ms::rect metal1 $x1 $y1 [lindex $dev(XMR2,gt) 2] $y2
-    set ySA1 [expr {$y1 + $TW / 2}]
-    ms::via1 0 $ySA1 h v
-    ms::vwire metal2 0 $ySA1 $ySA0 $W2
-    # OUTN / OUTP lines land on XM5/XM6 drains (inner stripes).
-    set yDT5 [lindex $dev(XM5,d) 3]
-    ms::via1 -$xN [expr {$yDT5 - $VH}] v v
-    ms::via1 $xN [expr {$yDT5 - $VH}] v v
-    # Drain straps XM5-XMR1 and XM6-XMR2 under the row; sources down to the rail.
-    set yDB [expr {min([lindex $dev(XM5,d) 1], [lindex $dev(XMR1,d) 1])}]
-    set yDS [expr {$yDB - [ms::i 0.17] - $TW / 2}]
-    set yV1 [expr {$yDS - $TW / 2 - $SP - $RH}]
-    foreach {a b} {XM5 XMR1 XMR2 XM6} {
-        set sa [lindex $dev($a,s) 1]
-        set sb [lindex $dev($b,s) 0]
-        foreach st [list $sa $sb] {
-            lassign $st xc x1 x2 y1 y2
-            ms::rect metal1 $x1 $y1 $x2 $yDS
-        }
-        ms::hwire metal1 $yDS [lindex $sa 1] [lindex $sb 2] $TW
-        foreach st [list [lindex $dev($a,s) 0] [lindex $dev($b,s) 1]] {
-            lassign $st xc x1 x2 y1 y2
-            ms::rect metal1 $x1 $y1 $x2 $yV1
-        }
-    }
-    set nwB_top [expr {max($yDT + $NWE, [lindex $dev(XM5,bb) 3], [lindex $dev(XMR1,bb) 3])}]
-    ms::tap_rail n $yV1 -$xt $xt
-    ms::hwire metal1 $yV1 -$xr $xr [expr {2 * $RH}]
+    set xw [expr {max($abp + $h(bp), $ar1 + $h(rt), $a3 + $h(px)) + $NW}]
+    set ytw [expr {$yPt + $NW}]
+    foreach i {XMBPL XMRL XMPL} { set ytw [expr {max($ytw, [lindex $dev($i,bb) 3])}] }
+    ms::rect nwell [expr {-max($xw, $hw)}] $ybot [expr {max($xw, $hw)}] $ytw
 
-    # ---- XMR3/XMR4 (X/Y resets), SAEI strap, VDDS rail ----
-    set yD2T [expr {$yV1 - $TH - $TD}]
-    ms::place XMR3 $c_rb -$cr3 [ms::oy $c_rb t $yD2T]
-    ms::place XMR4 $c_rb $cr3 [ms::oy $c_rb t $yD2T]
-    foreach {i k} {XMR3 1 XMR4 0} {
-        lassign [lindex $dev($i,s) $k] xc x1 x2 y1 y2
-        ms::rect metal1 $x1 $y2 $x2 $yV1
+    # ---- VSS rail between rows N and I; X line ----
+    set gaps {}
+    foreach sg {-1 1} L {L R} {
+        set ki [expr {$sg < 0 ? 1 : 0}]
+        set xx [lindex $dev(XMN$L,s) $ki 0]
+        lappend gaps [list [expr {$xx - $LC}] [expr {$xx + $LC}]]
     }
-    ms::via1 -$xX [expr {$yD2T - $VH}] v v
-    ms::via1 $xX [expr {$yD2T - $VH}] v v
-    ms::vwire metal2 -$xX [expr {$yD2T - $VH}] [expr {$yInB + $VH}] $W2
-    ms::vwire metal2 $xX [expr {$yD2T - $VH}] [expr {$yInB + $VH}] $W2
-    # SAEI strap on XMR3/XMR4's gate contacts; it also takes the sources
-    # (inner stripes) of XMBP1/XMBP2, which are fed from SAEI.
-    lassign $dev(XMR3,gb) x1 y1 x2 y2
-    set xs [expr {max(-$x1, $g - $s(bp) + [ms::i 0.115])}]
-    ms::rect metal1 -$xs $y1 $xs $y2
-    set ySA2 [expr {$y2 - $TW / 2}]
-    ms::via1 0 $ySA2 h v
+    ms::tap_rail p $yR [expr {-$hw + [ms::i 0.1]}] [expr {$hw - [ms::i 0.1]}] $gaps
+    ms::hwire metal1 $yR -$hw $hw [expr {2 * $RH}]
+    foreach sg {-1 1} L {L R} {
+        set k [expr {$sg < 0 ? 0 : 1}]
+        set ki [expr {1 - $k}]
+        # XMBN1 source (inner stripe) up to the rail
+        csamp_core::stub [lindex $dev(XMBN$L,s) $ki] $yR
+        # X: XM3's inner stripe, XM1's outer, XMR3's inner, on one line
+        set x3 [lindex $dev(XMN$L,s) $ki 0]
+        set xr [lindex $dev(XMX$L,s) $ki 0]
+        csamp_core::stub [lindex $dev(XMN$L,s) $ki] $yX
+        csamp_core::stub [lindex $dev(XMI$L,s) $k] $yX
+        csamp_core::stub [lindex $dev(XMX$L,s) $ki] $yX
+        ms::lih $yX $xr $x3
+    }
 
-    # ---- output inverters: XMBP1 [DN | SAEI], XMBN1 [DN | VSS] ----
-    # 0.17 um under the strap's via pad, and XMBP's poly end 0.21 um from XMR3's gate contact poly
-    set yD3T [expr {min($y2 - $TW - [ms::i 0.17], $y1 - [ms::i 0.40])}]
-    ms::place XMBP1 $c_bp -$g [ms::oy $c_bp t $yD3T]
-    ms::place XMBP2 $c_bp $g [ms::oy $c_bp t $yD3T]
-    foreach {i k} {XMBP1 1 XMBP2 0} {
-        lassign [lindex $dev($i,s) $k] xc x1 x2 y1 y2
-        ms::rect metal1 $x1 $y2 $x2 $ySA2
+    # ---- row I: TAIL strap, XMT's VSS, gate contacts ----
+    set xt1 [lindex $dev(XMIL,s) 1 0]
+    set xt2 [lindex $dev(XMIR,s) 0 0]
+    ms::hwire metal1 $yT $xt1 $xt2 $M1
+    foreach x [list $xt1 $xt2 [lindex $dev(XMT,s) 0 0]] { ms::mcon $x $yT h }
+    # XMT: VSS (right stripe) down to the rail on met1; the same met1 under
+    # the TAIL stripe keeps X's surroundings those of Y.
+    foreach k {0 1} {
+        set xs [lindex $dev(XMT,s) $k 0]
+        ms::vwire metal1 $xs $yR [expr {$yv + [ms::i 0.145]}] $M1
     }
-    set yD3B [lindex $dev(XMBP1,d) 1]
-    set nwB_bot [expr {min($yD3B - $NWE, [lindex $dev(XMBP1,bb) 1])}]
-    ms::via1 -$xDN [expr {$yD3B + $VH}] v v
-    ms::via1 $xDN [expr {$yD3B + $VH}] v v
-    set yGS [expr {[lindex $dev(XMBP1,gb) 1] - $SP - $TW / 2}]
-    # XMBN1/XMBN2: below the gate stub and 0.34 um from n-well B.
-    set gtn [ms::geom $c_bn gt]
-    set dtn [lindex [ms::geom $c_bn d] 3]
-    set yET [expr {min($yGS - $TW / 2 - $SP - ([lindex $gtn 3] - $dtn), $nwB_bot - [ms::i 0.34])}]
-    ms::place XMBN1 $c_bn -$cbn [ms::oy $c_bn t $yET]
-    ms::place XMBN2 $c_bn $cbn [ms::oy $c_bn t $yET]
-    foreach {p n sg} {XMBP1 XMBN1 -1 XMBP2 XMBN2 1} {
-        set xp [expr {([lindex $dev($p,gb) 0] + [lindex $dev($p,gb) 2]) / 2}]
-        set xn [expr {([lindex $dev($n,gt) 0] + [lindex $dev($n,gt) 2]) / 2}]
-        ms::vwire metal1 $xp [lindex $dev($p,gb) 1] $yGS $W1
-        ms::vwire metal1 $xn $yGS [lindex $dev($n,gt) 3] $W1
-        set xa [expr {min($sg * $xN, $xp, $xn) - $W1 / 2}]
-        set xb [expr {max($sg * $xN, $xp, $xn) + $W1 / 2}]
-        ms::hwire metal1 $yGS $xa $xb $TW
-        ms::via1 [expr {$sg * $xN}] $yGS h v
-        ms::vwire metal2 [expr {$sg * $xN}] $yGS [expr {$yCB + $VH}] $W2
+    set xs [lindex $dev(XMT,s) 1 0]
+    csamp_core::stub [lindex $dev(XMT,s) 1] $yv
+    ms::mcon $xs $yv v
+    # gates over row I: XMT and XMR3/XMR4 (SAEI) up to the SAEI line, XM1/XM2 (INP/INN) up to their straps
+    set yg [expr {[lindex $dev(XMT,d) 3] + $PD}]
+    csamp_core::gate XMT t 0 $yg
+    ms::liv 0 $yg $yS2
+    ms::mcon 0 $yS2 h
+    ms::hwire metal1 $yS2 [expr {-($ar3 - $jr)}] [expr {$ar3 - $jr}] $M1
+    foreach sg {-1 1} L {L R} {
+        set k [expr {$sg < 0 ? 0 : 1}]
+        set yg [expr {[lindex $dev(XMI$L,d) 3] + $PD}]
+        csamp_core::gate XMI$L t [expr {$sg * $a1}] $yg
+        ms::liv [expr {$sg * $a1}] $yg $yP1
+        set xg [expr {$sg * ($ar3 - $jr)}]
+        set yg [expr {[lindex $dev(XMX$L,d) 3] + $PD}]
+        csamp_core::gate XMX$L t $xg $yg
+        ms::liv $xg $yg $yS2
+        ms::mcon $xg $yS2 h
+        # XMR3 source (outer stripe) up to the top VDDS rail
+        csamp_core::stub [lindex $dev(XMX$L,s) $k] $yVT
     }
-    set yEB [lindex $dev(XMBN1,d) 1]
-    ms::via1 -$xDN [expr {$yET - $VH}] v v
-    ms::via1 $xDN [expr {$yET - $VH}] v v
-    set yVS2 [expr {$yEB - $TD - $TH}]
-    foreach {i k} {XMBN1 1 XMBN2 0} {
-        lassign [lindex $dev($i,s) $k] xc x1 x2 y1 y2
-        ms::rect metal1 $x1 $y1 $x2 $yVS2
-    }
-    ms::tap_rail p $yVS2 -$xt $xt
-    ms::hwire metal1 $yVS2 -$xr $xr [expr {2 * $RH}]
-    set ybot [expr {$yVS2 - $TH - [ms::i 0.1]}]
 
-    # ---- n-wells ----
-    set xw [expr {max($xt + $NWE, $d1 + $h(sw) + $NWE, $c5 + $h(px) + $NWE, $cr3 + $h(rb) + $NWE, $g + $h(bp) + $NWE)}]
-    ms::rect nwell -$xw 0 $xw $nwA_bot
-    ms::rect nwell -$xw $nwB_top $xw $nwB_bot
+    # ---- row S: INP strap, bitline stacks, gate straps ----
+    set yland [expr {($ySt + $ySb) / 2}]
+    foreach sg {-1 1} L {L R} {
+        set k [expr {$sg < 0 ? 0 : 1}]
+        set ki [expr {1 - $k}]
+        # INP: XMS1's inner stripe and XMS4's outer stripe, down to XM1's gate
+        set xa [lindex $dev(XMSO$L,s) $ki 0]
+        set xb [lindex $dev(XMSI$L,s) $k 0]
+        csamp_core::stub [lindex $dev(XMSO$L,s) $ki] $yP1
+        csamp_core::stub [lindex $dev(XMSI$L,s) $k] $yP1
+        ms::lih $yP1 [expr {min($xa, $xb, $sg * $a1)}] [expr {max($xa, $xb, $sg * $a1)}]
+        # bitline stripes: outer of XMS1 / XMS2, inner of XMS4 / XMS3
+        set xbo($L) [lindex $dev(XMSO$L,s) $k 0]
+        set xbi($L) [lindex $dev(XMSI$L,s) $ki 0]
+        # gate contacts over the switches
+        csamp_core::gate XMSO$L t [expr {$sg * $as1}] $yPS
+        csamp_core::gate XMSI$L t [expr {$sg * $as4}] $yPS
+        ms::liv [expr {$sg * $as1}] $yPS $yG2
+        # G_SWP from XMS3's contact out to the right corridor, G_STR from its
+        # strap's left end to the left corridor; each mirrored by an unconnected
+        # twin, so that INP and INN see the same G_STR and G_SWP shapes.
+        ms::mcon [expr {$sg * $as4}] $yPS h
+        ms::hwire metal1 $yPS [expr {$sg * $as4}] [expr {$sg * $aG}] $M1
+        ms::mcon [expr {$sg * $xgs}] $yG2 h
+        ms::hwire metal1 $yG2 [expr {$sg * $xgs}] [expr {$sg * $aG}] $M1
+    }
+    ms::lih $yPS -$as4 $as4
+    ms::lih $yG2 -$xgs $xgs
+    # n-well: the top rail and row S across the full width (no nfet there),
+    # down under the switches' own wells; XMR3/XMR4's wells from it.
+    set ybw [expr {$ySb - $NW}]
+    foreach i {XMSOL XMSIL} { set ybw [expr {min($ybw, [lindex $dev($i,bb) 1])}] }
+    ms::rect nwell -$hw $ybw $hw 0
+    foreach sg {-1 1} L {L R} {
+        set xo [expr {$sg * ($ar3 + $h(rt) + $NW)}]
+        set xi [expr {$sg * ($ar3 - $h(rt) - $NW)}]
+        lassign $dev(XMX$L,bb) - by1 - -
+        ms::rect nwell $xo [expr {min($yIb - $NW, $by1)}] $xi 0
+    }
+    ms::tap_rail n $yVT [expr {-$hw + [ms::i 0.2]}] [expr {$hw - [ms::i 0.2]}]
+    ms::hwire metal1 $yVT -$hw $hw [expr {2 * $RH}]
 
-    # ---- vertical met2 to the bottom edge ----
-    ms::vwire metal2 0 $ybot $ySA0 $W2
-    ms::vwire metal2 -$xDN $ybot [expr {$yD3B + $VH}] $W2
-    ms::vwire metal2 $xDN $ybot [expr {$yD3B + $VH}] $W2
-    ms::vwire metal2 -$xg $ybot $yL1 $W2
-    ms::via1 -$xg $yL1 h v
-    ms::vwire metal2 $xg $ybot $yL2 $W2
-    ms::via1 $xg $yL2 h v
-    ms::vwire metal2 -$xe $ybot $yL3 $W2
-    foreach y [list $yL3 $yVS1 $yVS2] { ms::via1 -$xe $y h v }
-    ms::vwire metal2 $xe $ybot $yVT $W2
-    foreach y [list $yVT $yV1] { ms::via1 $xe $y h v }
+    # ---- bitlines from the top edge, both landing on met3 stacks: BL across
+    #      to XMS3 on met3, BLB across to XMS4 on met2 under it ----
+    ms::vwire metal3 -$xbl 0 $yland $W3
+    ms::hwire metal3 $ya [expr {-$xbl - $W3 / 2}] [expr {$xbi(R) + $W3 / 2}] $W3
+    ms::vwire metal3 $xbi(R) $ya $yland $W3
+    ms::stack $xbo(L) $yland
+    ms::stack $xbi(R) $yland
+    ms::vwire metal3 $xbl 0 $yland $W3
+    ms::stack $xbo(R) $yland
+    ms::via2 $xbl $yb
+    ms::hwire metal2 $yb $xbi(L) $xbl $W2
+    ms::via2 $xbi(L) $yb
+    ms::vwire metal3 $xbi(L) $yb $yland $W3
+    ms::stack $xbi(L) $yland
+
+    # ---- bottom: rails, met1 tracks, pins, corridors ----
+    ms::tap_rail n $yVB [expr {-$hw + [ms::i 0.2]}] [expr {$hw - [ms::i 0.2]}]
+    ms::hwire metal1 $yVB -$hw $hw [expr {2 * $RH}]
+    set px(VSS) [expr {-3 * $PP}]
+    set px(G_STR) [expr {-2 * $PP}]
+    set px(DN) [expr {-$PP}]
+    set px(SAEI) 0
+    set px(DP) $PP
+    set px(G_SWP) [expr {2 * $PP}]
+    set px(VDDS) [expr {3 * $PP}]
+    # SAEI up the axis to the row P line and the row I line
+    ms::vwire metal2 0 $ybot $yS2 $W2
+    ms::via1 0 $yS h h
+    ms::via1 0 $yS2 h h
+    # pin, met1 track, corridor: DN/DP up to the inverters, VSS up to its
+    # rail, G_STR/G_SWP up to the switches' straps
+    foreach {n yt xc ye} [list DN $yT3 -$aDN $ydl(L) DP $yT3 $aDN $ydl(R) \
+                              VSS $yT1 -$aVS $yR \
+                              G_STR $yT2 -$aG $yG2 G_SWP $yT2 $aG $yPS] {
+        ms::vwire metal2 $px($n) $ybot $yt $W2
+        ms::via1 $px($n) $yt h v
+        ms::hwire metal1 $yt $xc $px($n) $M1
+        ms::via1 $xc $yt h v
+        ms::vwire metal2 $xc $yt $ye $W2
+        ms::via1 $xc $ye h v
+    }
+    # VSS's corridor goes on up past its rail, ending at the top rail's
+    # height: G_STR's corridor then has a supply beside it all the way, as
+    # G_SWP's has VDDS (INP and INN then see the same G_STR coupling).
+    ms::vwire metal2 -$aVS $yR $yVT $W2
+    # VDDS: pin onto the bottom rail; right corridor from the bottom rail to the top one
+    ms::vwire metal2 $px(VDDS) $ybot $yVB $W2
+    ms::via1 $px(VDDS) $yVB h v
+    ms::vwire metal2 $aVS $yVB $yVT $W2
+    ms::via1 $aVS $yVB h v
+    ms::via1 $aVS $yVT h v
 
     # ---- ports, in the subckt's order ----
     set pw [expr {$W2 / 2}]
     set pl [ms::i 0.3]
-    ms::pin metal2 [expr {-$xbl - $pw}] [expr {-$pl}] [expr {-$xbl + $pw}] 0 BL 1
-    ms::pin metal2 [expr {$xbl - $pw}] [expr {-$pl}] [expr {$xbl + $pw}] 0 BLB 2
+    ms::pin metal3 [expr {-$xbl - $W3 / 2}] [expr {-$pl}] [expr {-$xbl + $W3 / 2}] 0 BL 1
+    ms::pin metal3 [expr {$xbl - $W3 / 2}] [expr {-$pl}] [expr {$xbl + $W3 / 2}] 0 BLB 2
     set i 3
-    foreach {name x} [list SAEI 0 G_STR -$xg G_SWP $xg DN -$xDN DP $xDN VDDS $xe VSS -$xe] {
+    foreach name {SAEI G_STR G_SWP DN DP VDDS VSS} {
+        set x $px($name)
         ms::pin metal2 [expr {$x - $pw}] $ybot [expr {$x + $pw}] [expr {$ybot + $pl}] $name $i
         set pin($name) [list $x $ybot]
         incr i
     }
-    set halfwidth [expr {max($xr, $xw, $xg + $VH)}]
     select clear
     puts [format "csamp_core: %.3f um wide x %.3f um high" \
               [expr {2 * $halfwidth / 200.0}] [expr {-$ybot / 200.0}]]
-    foreach name {G_STR VSS DN SAEI DP VDDS G_SWP} {
+    foreach name {VSS G_STR DN SAEI DP G_SWP VDDS} {
         puts [format "csamp_core pin %-5s met2 x %7.3f um (bottom edge)" $name [expr {[lindex $pin($name) 0] / 200.0}]]
     }
 }

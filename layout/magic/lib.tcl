@@ -12,30 +12,49 @@
 #   ms::via1 X Y ?M1? ?M2?        via1 centred on X Y; M1/M2 = h or v: the
 #                                 direction in which that metal's pad is
 #                                 0.32 um long (0.085 um end enclosure)
+#   ms::via2 X Y                  via2 centred on X Y with its met2 (0.37 um
+#                                 tall) and met3 (0.33 um square) pads
+#   ms::mcon X Y ?M1?             mcon on li with its met1 pad (0.29 um long
+#                                 in direction M1, h or v)
+#   ms::stack X Y                 li to met3: mcon, via1 and via2 stacked
+#   ms::pc X Y                    poly contact: licon on a 0.33 x 0.27 um poly
+#                                 head with a 0.33 x 0.17 um li pad
+#   ms::lih Y X1 X2 / ms::liv X Y1 Y2
+#                                 li wire 0.17 um wide between two centres
 #   ms::device GROUP SIZING ?KEY VAL ...?
 #                                 the kit's gencell for one device group of
 #                                 the sizing JSON (model, w, l), nf = 1, no
-#                                 guard ring, KEY VAL passed on (topc, botc);
-#                                 equal devices share one cell; returns its
-#                                 name. Errors on nf or m other than 1.
-#   ms::parse_device CELL         (used by ms::device) contacts and diffusion
-#                                 of a gencell, read from its .mag in magdir
-#   ms::geom CELL KEY             that record: s, gt, gb or d (cell coordinates)
+#                                 guard ring; by default no gate contact and
+#                                 li-only source/drain stripes (no mcon or
+#                                 met1 on them, which halves their extracted
+#                                 capacitance); KEY VAL
+#                                 passed on (topc, botc, viasrc ...); equal
+#                                 devices share one cell; returns its name.
+#                                 Errors on nf or m other than 1.
+#   ms::parse_device CELL         (used by ms::device) stripes, gate, poly and
+#                                 diffusion of a gencell, read from its .mag
+#   ms::geom CELL KEY             that record: s, g, p, gt, gb or d (cell coordinates)
 #   ms::oy CELL EDGE Y            origin y that puts the diffusion's top (t)
 #                                 or bottom (b) edge at Y
-#   ms::place INST CELL X Y       place CELL with its origin at X Y, name it
-#                                 INST and record its terminals in ms::dev(INST,...)
-#   ms::tap_rail KIND Y X1 X2     tap strip (KIND n: n-tap, p: p-tap) with li,
-#                                 mcon and a met1 rail centred on Y
+#   ms::place INST CELL X Y ?NAME?
+#                                 place CELL with its origin at X Y, name it
+#                                 NAME (default INST) and record its
+#                                 terminals in ms::dev(INST,...)
+#   ms::tap_rail KIND Y X1 X2 ?GAPS?
+#                                 tap strip (KIND n: n-tap, p: p-tap) with li,
+#                                 mcon and a met1 rail centred on Y; no li
+#                                 in the x intervals GAPS {{a b} ...}
 #   ms::pin LAYER X1 Y1 X2 Y2 NAME ?PORT?
 #                                 label a metal box; PORT makes it a port
 #                                 with that index
 #
 # A device record (after ms::place) holds, in the parent's coordinates:
-#   ms::dev(INST,s)    list of source/drain stripes {xc x1 x2 y1 y2} (met1),
-#                      left to right
-#   ms::dev(INST,gt)   top gate-contact met1 {x1 y1 x2 y2} ("" if none)
-#   ms::dev(INST,gb)   bottom gate-contact met1
+#   ms::dev(INST,s)    list of source/drain stripes {xc x1 x2 y1 y2} (the li
+#                      over each diffusion contact), left to right
+#   ms::dev(INST,gt)   top gate-contact li {x1 y1 x2 y2} ("" if none)
+#   ms::dev(INST,gb)   bottom gate-contact li
+#   ms::dev(INST,g)    gate (channel) {x1 y1 x2 y2}
+#   ms::dev(INST,p)    poly bbox {x1 y1 x2 y2}
 #   ms::dev(INST,d)    diffusion bbox {x1 y1 x2 y2}
 #   ms::dev(INST,x) ms::dev(INST,y)  origin
 #   ms::dev(INST,bb)   the instance's bbox (a pfet's is its n-well)
@@ -96,6 +115,8 @@ proc ms::via1 {x y {m1 h} {m2 v}} {
 
 # Device cell for one group of the sizing JSON. The JSON's w_um is one
 # finger; this layout draws every device as one finger (nf = 1, m = 1).
+# Defaults: no gate contact (the caller draws its own where the wiring
+# wants it) and li-only stripes (viasrc, viadrn 0).
 proc ms::device {group sizing args} {
     variable geom
     variable cells
@@ -106,8 +127,9 @@ proc ms::device {group sizing args} {
         error "csamp layout draws nf = 1, m = 1 only; group $group has nf = $nf, m = $m"
     }
     set model sky130_fd_pr__[dict get $d model]
-    set params [list w [dict get $d w_um] l [dict get $d l_um] nf 1 m 1 guard 0]
-    foreach {k v} $args { lappend params $k $v }
+    set params [dict create w [dict get $d w_um] l [dict get $d l_um] nf 1 m 1 guard 0 \
+                    topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 polycov 1]
+    foreach {k v} $args { dict set params $k $v }
     # groups of equal size share one cell
     set key [list $model {*}$params]
     if {[info exists cells($key)]} { return $cells($key) }
@@ -117,7 +139,7 @@ proc ms::device {group sizing args} {
     return $cell
 }
 
-# Read a gencell's contacts and diffusion from its .mag (written to magdir).
+# Read a gencell's stripes, gate and diffusion from its .mag (written to magdir).
 proc ms::parse_device {cell} {
     variable magdir
     set top [cellname list self]
@@ -131,48 +153,69 @@ proc ms::parse_device {cell} {
     set text [read $f]
     close $f
     set layer ""
-    set vias {}
-    set diff {}
+    foreach k {dc pc li diff gate poly} { set r($k) {} }
     # Magic writes lambda (10 nm) units unless a "magscale 1 2" line says 5 nm.
     set f 2
     foreach line [split $text "\n"] {
         if {[regexp {^magscale (\d+) (\d+)} $line -> ma mb]} { set f [expr {2 * $ma / $mb}]; continue }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} { continue }
-        foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] * $f}] }
-        switch -- $layer {
-            viali { lappend vias [list $x1 $y1 $x2 $y2] }
-            ndiff - pdiff { lappend diff [list $x1 $y1 $x2 $y2] }
+        set b [list [expr {$x1 * $f}] [expr {$y1 * $f}] [expr {$x2 * $f}] [expr {$y2 * $f}]]
+        switch -glob -- $layer {
+            ndiffc - pdiffc { lappend r(dc) $b; lappend r(diff) $b }
+            ndiff - pdiff   { lappend r(diff) $b }
+            polycont        { lappend r(pc) $b }
+            locali          { lappend r(li) $b }
+            poly            { lappend r(poly) $b }
+            nmos* - pmos*   { lappend r(gate) $b; lappend r(poly) $b }
         }
     }
-    set dx1 1e9; set dy1 1e9; set dx2 -1e9; set dy2 -1e9
-    foreach r $diff {
-        lassign $r x1 y1 x2 y2
-        set dx1 [expr {min($dx1, $x1)}]; set dy1 [expr {min($dy1, $y1)}]
-        set dx2 [expr {max($dx2, $x2)}]; set dy2 [expr {max($dy2, $y2)}]
-    }
+    set d [ms::bbox $r(diff)]
+    set g [ms::bbox $r(gate)]
+    lassign $d dx1 dy1 dx2 dy2
+    # A stripe is the li over one diffusion contact column: its x is the
+    # contact's, its y reaches as far as the li that touches the column.
     set stripes {}
-    set gt ""
-    set gb ""
-    foreach r $vias {
-        lassign $r x1 y1 x2 y2
-        if {$y1 >= $dy2} {
-            set gt [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]]
-        } elseif {$y2 <= $dy1} {
-            set gb [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]]
-        } else {
-            lappend stripes [list [expr {($x1 + $x2) / 2}] [expr {$x1 - 6}] [expr {$x2 + 6}] $dy1 $dy2]
+    foreach c $r(dc) {
+        lassign $c x1 y1 x2 y2
+        set ly1 $y1
+        set ly2 $y2
+        foreach l $r(li) {
+            lassign $l a1 b1 a2 b2
+            if {$a1 < $x2 && $a2 > $x1 && $b1 <= $y2 && $b2 >= $y1} {
+                set ly1 [expr {min($ly1, $b1)}]
+                set ly2 [expr {max($ly2, $b2)}]
+            }
         }
+        lappend stripes [list [expr {($x1 + $x2) / 2}] $x1 $x2 $ly1 $ly2]
     }
     set stripes [lsort -integer -index 0 $stripes]
-    return [dict create s $stripes gt $gt gb $gb d [list $dx1 $dy1 $dx2 $dy2]]
+    # Gate contacts (if the cell has any): the li pad, 0.08 um beyond the licon in x.
+    set gt ""
+    set gb ""
+    foreach c $r(pc) {
+        lassign $c x1 y1 x2 y2
+        set pad [list [expr {$x1 - 16}] $y1 [expr {$x2 + 16}] $y2]
+        if {$y1 >= $dy2} { set gt $pad } else { set gb $pad }
+    }
+    return [dict create s $stripes gt $gt gb $gb d $d g $g p [ms::bbox $r(poly)]]
 }
 
-proc ms::place {inst cell x y} {
+proc ms::bbox {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach b $boxes {
+        lassign $b a1 b1 a2 b2
+        set x1 [expr {min($x1, $a1)}]; set y1 [expr {min($y1, $b1)}]
+        set x2 [expr {max($x2, $a2)}]; set y2 [expr {max($y2, $b2)}]
+    }
+    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+}
+
+proc ms::place {inst cell x y {name ""}} {
     variable geom
     variable dev
     getcell $cell child 0 0 parent $x $y
-    identify $inst
+    identify [expr {$name eq "" ? $inst : $name}]
     set g $geom($cell)
     set s {}
     foreach st [dict get $g s] {
@@ -181,7 +224,7 @@ proc ms::place {inst cell x y} {
                        [expr {$y1 + $y}] [expr {$y2 + $y}]]
     }
     set dev($inst,s) $s
-    foreach k {gt gb d} {
+    foreach k {gt gb d g p} {
         set r [dict get $g $k]
         if {$r eq ""} { set dev($inst,$k) ""; continue }
         lassign $r x1 y1 x2 y2
@@ -207,16 +250,77 @@ proc ms::geom {cell key} {
     return [dict get $geom($cell) $key]
 }
 
+# li wires 0.17 um wide, given by their centre lines.
+proc ms::lih {y x1 x2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    ms::rect locali [expr {$x1 - 17}] [expr {$y - 17}] [expr {$x2 + 17}] [expr {$y + 17}]
+}
+
+proc ms::liv {x y1 y2} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    ms::rect locali [expr {$x - 17}] [expr {$y1 - 17}] [expr {$x + 17}] [expr {$y2 + 17}]
+}
+
+# mcon (0.17 um) on li; met1 0.03 um around it and 0.06 um at the ends of direction M1.
+proc ms::mcon {x y {m1 v}} {
+    ms::cbox locali $x $y 34 34
+    if {$m1 eq "v"} { ms::cbox metal1 $x $y 46 58 } else { ms::cbox metal1 $x $y 58 46 }
+    ms::cbox mcon $x $y 34 34
+}
+
+# via2: Magic draws it 0.28 um (0.2 um cut, 0.04 um border); met2 0.085 um
+# beyond the cut at its ends (vertical), met3 0.065 um around the cut.
+proc ms::via2 {x y} {
+    ms::cbox metal2 $x $y 56 74
+    ms::cbox metal3 $x $y 66 66
+    ms::cbox via2 $x $y 56 56
+}
+
+proc ms::stack {x y} {
+    ms::mcon $x $y v
+    ms::via1 $x $y v v
+    ms::via2 $x $y
+}
+
+# Poly contact: licon 0.17 um, poly 0.08 um beyond it in x and 0.05 um in y,
+# li 0.08 um beyond it in x (npc comes with Magic's polycont).
+proc ms::pc {x y} {
+    ms::cbox poly $x $y 66 54
+    ms::cbox locali $x $y 66 34
+    ms::cbox polycont $x $y 34 34
+}
+
 # Tap strip under a met1 rail: diffusion 0.41 um tall, one row of licon,
 # li, mcon and a 0.34 um met1 rail, all centred on Y, from X1 to X2.
-proc ms::tap_rail {kind y x1 x2} {
+# GAPS: x intervals {a b} where the rail has no licon, li or mcon (li of
+# another net crosses there, under the met1).
+proc ms::tap_rail {kind y x1 x2 {gaps {}}} {
     if {$kind eq "n"} { set tap nsd; set ct nsc } else { set tap psd; set ct psc }
     set e [ms::i 0.06]
     ms::hwire $tap $y $x1 $x2 [ms::i 0.41]
-    ms::hwire $ct $y [expr {$x1 + $e}] [expr {$x2 - $e}] [ms::i 0.17]
-    ms::hwire locali $y [expr {$x1 + $e - [ms::i 0.08]}] [expr {$x2 - $e + [ms::i 0.08]}] [ms::i 0.17]
-    ms::hwire mcon $y [expr {$x1 + $e}] [expr {$x2 - $e}] [ms::i 0.17]
     ms::hwire metal1 $y [expr {$x1 + $e - [ms::i 0.06]}] [expr {$x2 - $e + [ms::i 0.06]}] [ms::i 0.34]
+    set segs [list [list [expr {$x1 + $e}] [expr {$x2 - $e}]]]
+    foreach g $gaps {
+        lassign $g a b
+        set out {}
+        foreach s $segs {
+            lassign $s s1 s2
+            if {$b <= $s1 || $a >= $s2} { lappend out $s; continue }
+            if {$a > $s1} { lappend out [list $s1 $a] }
+            if {$b < $s2} { lappend out [list $b $s2] }
+        }
+        set segs $out
+    }
+    foreach s $segs {
+        lassign $s s1 s2
+        # a piece shorter than one licon with its li end enclosure is left out
+        if {$s2 - $s1 < [ms::i 0.33]} { continue }
+        set li1 [expr {$s1 + [ms::i 0.08]}]
+        set li2 [expr {$s2 - [ms::i 0.08]}]
+        ms::hwire locali $y $s1 $s2 [ms::i 0.17]
+        ms::hwire $ct $y $li1 $li2 [ms::i 0.17]
+        ms::hwire mcon $y $li1 $li2 [ms::i 0.17]
+    }
 }
 
 proc ms::pin {layer x1 y1 x2 y2 name {port ""}} {
