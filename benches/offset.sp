@@ -12,15 +12,15 @@
 *              from the outer trip point; a decision still unresolved at the end of its SAE pulse
 *              raises ERR, so these lie at or just outside T1 and T2
 *   dt12_mv    T2 - T1
-* Timing, at every corner: SAE high for 3.0 ns from 0.4 ns; SWT rises 1.5 ns after SAE falls; the
-* second SAE pulse starts 1.5 ns later. Q is read 3.5 ns after the first pulse (t_one), Q and ERR
-* 3.5 ns after the second (t_all): the capture latches and ERR are restored by pfet_01v8, which at
+* Timing, at every corner: SAE high for 4.0 ns from 0.4 ns; SWT rises 1.5 ns after SAE falls; the
+* second SAE pulse starts 2.5 ns later. Q is read 4.0 ns after the first pulse (t_one), Q and ERR
+* 4.0 ns after the second (t_all): the capture latches and ERR are restored by pfet_01v8, which at
 * ss and sf, -40 C and 1.0 V conducts a few uA per um, so they settle late there.
 * tran's first argument is 100 ps (the step bound): half of it moves T1 by less than the 0.5 mV
 * resolution and keep by under 1% (checked after each sign-off run, tests/after_signoff).
 
 .param cbl=30f
-.param t_rel=0.2n t_edge=20p t_sae1=0.4n t_hi=3.0n t_gap=1.5n t_lo=1.5n
+.param t_rel=0.2n t_edge=20p t_sae1=0.4n t_hi=4.0n t_gap=1.5n t_lo=2.5n
 .param t_swt={t_sae1+t_hi+t_gap} t_sae2={t_swt+t_lo}
 
 XDUT BL BLB SAE SWT Q ERR VDDS 0 csamp
@@ -42,8 +42,8 @@ VSWT SWT 0 PWL(0 0 {t_swt} 0 {t_swt+t_edge} {vdd})
 
 .control
 * Ends of the sequence, in s: decision 1 captured; the whole CS operation.
-let t_one = 6.9e-9
-let t_all = 12.9e-9
+let t_one = 8.4e-9
+let t_all = 16.4e-9
 * A step's results leave the plot as shell variables, since 'destroy all' frees each plot's vectors.
 
 * T1: decision 1 alone. Decision 1 = 1 (BL read high) when dV > T1.
