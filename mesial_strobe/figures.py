@@ -16,8 +16,9 @@ from mesial_strobe import units
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-# sky130A gate oxide of the 1.8 V devices: toxe = 4.148 nm, so Cox = 3.9 * 8.854e-3 / 4.148 fF/um^2.
-COX_FF_UM2 = 3.9 * 8.854e-3 / 4.148
+# sky130A gate oxide of the 1.8 V devices: toxe = 4.148 nm = 4.148e-3 um, so
+# Cox = 3.9 * 8.854e-3 fF/um / 4.148e-3 um = 8.32 fF/um^2.
+COX_FF_UM2 = 3.9 * 8.854e-3 / 4.148e-3
 # Junction of p+ diffusion in the n-well at about 1 V reverse bias, per um^2 and per um of edge; the
 # kit's cj and cjsw at zero bias are about 1.4 fF/um^2 and 0.1 fF/um, and fall by a third at 1 V.
 CJ_FF_UM2 = 0.9

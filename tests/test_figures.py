@@ -67,6 +67,16 @@ Cw2 xcore_inn xcore_inp 0.5e-15
 """
 
 
+def test_cox_by_hand():
+    # eps_ox / t_ox = 3.9 * 8.854e-12 F/m / 4.148e-9 m = 8.32e-3 F/m^2 = 8.32 fF/um^2
+    assert figures.COX_FF_UM2 == pytest.approx(8.32, abs=0.01)
+
+
+def test_c_in_by_hand_in_ff():
+    # gate 2 um * 0.5 um * 8.32 fF/um^2 * 0.6, junction 0.29 * 0.9 + 2.58 * 0.07, wiring 1.5 fF
+    assert figures.c_in_ff(NETLIST, "xcore_inp") == pytest.approx(4.99 + 0.442 + 1.5, abs=0.01)
+
+
 def test_c_in_adds_wiring_gate_and_junction_by_hand():
     gate = 2 * 0.5 * figures.COX_FF_UM2 * figures.GATE_SHARE
     junction = 0.29 * figures.CJ_FF_UM2 + 2.58 * figures.CJSW_FF_UM   # X1's drain only
