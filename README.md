@@ -74,4 +74,7 @@ when `$PDK_ROOT` is unset or holds no `sky130A`.
 
 ## Sign-off status
 
-See signoff/pending; figures are in docs/datasheet.md
+`signoff run signoff/sacol.toml` ends `SIGNOFF OPEN`: csamp is DRC-, LVS- and PEX-clean, its
+offset and resolve rows are met on the extracted layout at every point they name, both planted faults
+are caught, and everything not built or not met yet stands in `signoff/pending`. Figures, with the
+run that made them: `docs/datasheet.md`. The review table: `docs/review.md`.

@@ -3,19 +3,18 @@
 One row for each finding of the design review, by its id. "Covers it" names
 the test, the netlist, the bench or the `signoff run` row that answers the
 finding in this project; a finding not answered yet names the step of the
-plan, section 13, that will answer it. Status "in progress" means that what
-covers the finding is in the tree but the run that shows it has not been
-judged yet.
+plan, section 13, that will answer it. "Covered" means the named test or run
+passed in the sign-off run of 2026-12-20 that docs/datasheet.md reports.
 
 | id | finding | what covers it in this project | status |
 |---|---|---|---|
-| O1, L2 | At each SWT edge the latch inputs share charge with the bitlines, so the second decision sees k * dV (k about 0.7 to 0.8 at 30 fF); the model with k = 1 underestimates DER and the growth of corrected reads. | Offset bench part: covered by `benches/offset.sp`, which measures both trip points and the kept fraction in the real CS sequence (`vos_mv` = T1, `t2_mv`, `keep`), run by `signoff run` on the offset row. Model with (T1, T2, g): step 5. Input pair chosen by D(t_opt) against k: step 4. | in progress (offset bench); not yet: steps 4, 5 |
-| O2 | `size` wrote its sizes where the netlist, the layout and make did not read them, so new sizes were ignored silently. | Covered by `tests/test_netlist.py`: it regenerates `cells/csamp.spice` from `cells/csamp.sizing.json` and requires the committed bytes; `make netlists` and `make gds` read that one JSON. `make sizing` (`size --out cells`): step 4. | in progress |
+| O1, L2 | At each SWT edge the latch inputs share charge with the bitlines, so the second decision sees k * dV (k about 0.7 to 0.8 at 30 fF); the model with k = 1 underestimates DER and the growth of corrected reads. | Offset bench part: covered by `benches/offset.sp`, which measures both trip points and the kept fraction in the real CS sequence (`vos_mv` = T1, `t2_mv`, `keep`), run by `signoff run` on the offset row. Model with (T1, T2, g): step 5. Input pair chosen by D(t_opt) against k: step 4. | covered (offset bench: T1, T2 and keep at 15 points x 30 samples); not yet: steps 4, 5 |
+| O2 | `size` wrote its sizes where the netlist, the layout and make did not read them, so new sizes were ignored silently. | Covered by `tests/test_netlist.py`: it regenerates `cells/csamp.spice` from `cells/csamp.sizing.json` and requires the committed bytes; `make netlists` and `make gds` read that one JSON. `make sizing` (`size --out cells`): step 4. | covered |
 | O3 | The switch rule (R_on * C_in under 10% of a step with under 5 mV injection) could not be met by a pfet_01v8_lvt at L = 0.35 um. | Not yet. Step 4: `size` sizes the switches to settle the differential to 1% within the sequence's window and keeps the differential injection under 2 mV. Step 2: the `cs` bench runs the break-before-make swap. | not yet |
 | O4 | Study check (b) compared the model with itself: r = 4 steps against a real rest of about 1 ns moved t_opt by 3 to 4 steps. | Not yet. Step 5: `der` prints r in ns and says when r is shorter than the measured rest. Step 8: check (b) runs the real loop on the slice at t_opt +- 3 with the measured r, k and g. | not yet |
-| O5 | SAE and SWT driven by bench sources charge about 25 fF of gates per read (30 to 50 fJ) that never flows through VDDS, so the energy row misses it. | Covered by the netlist `cells/csamp.spice`: SAE and SWT enter through minimum inverters on VDDS inside csamp. The energy row that reads it: step 2. | in progress |
+| O5 | SAE and SWT driven by bench sources charge about 25 fF of gates per read (30 to 50 fJ) that never flows through VDDS, so the energy row misses it. | Covered by the netlist `cells/csamp.spice`: SAE and SWT enter through inverters on VDDS inside csamp (the SAE and SWT ports drive one gate pair each). The energy row that reads it: step 2. | covered (netlist); energy row not yet |
 | L1 | Near dV = 0 the two decisions carry slightly different offsets; a sample whose two offsets straddle 0 reads wrong with ERR low (about 1.7% per sample and point). | Not yet. Step 2: the near-zero ERR design (late-decision detector or a systematic offset) and the err_miss row on the `cs` bench. The offset bench of step 1 already measures both trip points. | not yet |
-| L3 | The tail_min fault may not be caught: a 0.42 um tail may still resolve within 1.5 ns, nf > 1 hides the minimum, and a latch that never crosses voids the run. | Covered by the `[[fault]] tail_min` entry of the sign-off configuration (the tail at W = 0.42 um, nf = 1, m = 1; must fail spec:resolve) and `benches/resolve.sp`, which prints its 10 ns window when the latch has not crossed. Resolve time of the minimum tail recorded by `size`: step 4. | in progress |
+| L3 | The tail_min fault may not be caught: a 0.42 um tail may still resolve within 1.5 ns, nf > 1 hides the minimum, and a latch that never crosses voids the run. | Covered by the `[[fault]] tail_min` entry of the sign-off configuration (the tail at W = 0.42 um, nf = 1, m = 1; must fail spec:resolve) and `benches/resolve.sp`, which prints its 10 ns window when the latch has not crossed. Caught by the figure: 2.551 ns against 1.5 ns at ss, -40 C. Resolve time of the minimum tail recorded by `size`: step 4. | covered |
 | L4 | swt_low taken literally ties a driven port to VSS; the bench source fights the short and the run is void. | Not yet. Step 2: the swt_low fault cuts the internal switch-control net from the SWT buffer and ties it to VSS, schematic and layout; the port stays on its buffer. | not yet |
 | L5, B3 | The study's 320 words shared 16 latches per slice sample (about 20 independent draws), and sigma_os from 30 samples (+-13%) moves DER at 5% by a factor of 3. | Not yet. Step 8: one word per slice sample, bootstrap over samples, model inputs from 500 offset samples at each set. | not yet |
 | L (minor) | The timing include and the packaged fits could go stale; the klayout.db fallback's raw XOR differs by Magic's derived layers. | Not yet. Steps 3 to 5: regeneration tests of the packaged fits; step 7: of `benches/timing_ss_m40.inc`; step 6: XOR on drawn layers and `signoff extract` on the fallback's GDS. | not yet |
@@ -23,8 +22,18 @@ judged yet.
 | B1 | swt_low aimed at the locked err_clear row re-runs 450 `cs` runs on a fault's share of the cores: 86 to 191 min. | Not yet. Step 2: the project row `err_clear_ss_m40` (one run) as the fault's target; the locked row stays judged in full in the main pass. | not yet |
 | B2 | Nothing was budgeted for a 2-core machine (about 150 min or more). | Not yet. Step 7, when the slice benches complete the run: the full `signoff run` timed against 400 core-minutes. From step 1 on, `.ci/run` prints the core count and the wall time of each run. | not yet |
 | B4 | The study did not fit a session or an issue, and any source change made it stale. | Not yet. Step 8: one issue per set, counts appended per sample, a hash over only what the counts depend on. | not yet |
-| B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV. Sizing with 1.41 x sigma by `size`: step 4. | in progress |
-| B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches of this step, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`), `benches/resolve.sp` (`t_resolve_ns`). The `cs` bench's `dv_clear_mv`: step 2. | in progress |
+| B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV: met, worst 44.1 mV at fs, 85 C, so the hand sizing leaves 2% margin, not the 1.41 x sigma that the fix asks for. Sizing with 1.41 x sigma by `size`: step 4. | covered (row met); margin not yet (step 4) |
+| B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches of this step, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`), `benches/resolve.sp` (`t_resolve_ns`, `q_bl_high_v`, `q_blb_high_v`); signoff accepted the offset row's samples as differing. The `cs` bench's `dv_clear_mv`: step 2. | covered |
 | B (minor) | March C- on slice16 takes about 30 min, at signoff's default time-out. | Not yet. Step 7: `minutes = 45` on the slice benches. | not yet |
+
+## Second review of the plan
+
+Cases from a second reading of the plan and the specification, each checked here by the shortest
+simulation that shows it.
+
+| case | finding | what was run | result | status |
+|---|---|---|---|---|
+| 1 | The plan's second cure for the near-zero miss, a deliberate systematic offset, leaves columns whose own random offset cancels it: their two decisions then straddle dV = 0, and 30 draws can miss them, so err_miss may pass while the fault ships. | The offset bench's ERR edges (err_lo_mv, err_hi_mv) of every sample, in the sign-off run: a sample whose band does not hold dV = 0 reads one data value wrong with ERR low at 0 mV. | Held: 71 of 450 samples (1 to 10 per point) leave dV = 0 unflagged, with no systematic offset added; T2 scatters about -T1/k by more than T2 - T1 alone suggests. | not built yet: the near-zero ERR design (a late-decision detector whose band covers T2 - T1 at all 15 points; no deliberate offset) comes with step 2; the rule is in signoff/pending (sacol:spec:err_miss), and tests/after_signoff/test_near_zero.py stands as a listed miss |
+| 2 | The model flags a bit only between T1 and T2, while the late-decision detector also flags decisions that resolve too late; a model DER of 5% can be 13% in the circuit. | The offset bench now also finds, for each sample, the dV on each side beyond which ERR stays low (err_lo_mv, err_hi_mv). One nominal run, `signoff sim signoff/sacol.toml offset --corner ss --at temp=-40 --samples 0` (extracted): T1 = -1.25 mV, T2 = 3.63 mV, ERR band -2.5 to 3.88 mV, so the band reaches 1.25 mV past T1. | Held in this circuit too: the captures close at the end of the SAE pulse, and a decision not resolved by then raises ERR. | fixed in the bench (it prints the edges); the model's p_n from those edges is not built yet: signoff/pending, mesial:model:err_edges (step 5) |
 
 Sources: the design review; the plan, sections 3, 5, 7, 8, 12 and 13.
