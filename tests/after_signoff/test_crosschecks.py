@@ -60,19 +60,25 @@ def test_q_follows_a_known_positive_dv():
     assert got["q_blb_high_v"] < 0.2
 
 
+def rerun_with_step(run, old, new, count, tmp_path):
+    """Run signoff's deck of one run again with its tran first argument OLD replaced by NEW; return
+    the new log's path."""
+    deck = (run / "run.sp").read_text()
+    assert deck.count(f"tran {old} ") == count, f"{run}: the deck no longer has {count} 'tran {old}'"
+    (tmp_path / "run.sp").write_text(deck.replace(f"tran {old} ", f"tran {new} "))
+    shutil.copy(run / "cells.spice", tmp_path / "cells.spice")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(RUN / "spice"), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=env, timeout=900)
+    assert done.returncode == 0, done.stdout[-2000:]
+    (tmp_path / "run.log").write_text(done.stdout)
+    return tmp_path / "run.log"
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_resolve_time_at_half_the_tran_step(tmp_path):
     """The resolve deck that signoff ran, run again with half the first tran argument: within 1%."""
     run = resolve_run()
-    deck = (run / "run.sp").read_text()
-    assert deck.count("tran 50p ") == 1, "the resolve deck no longer has one 'tran 50p'"
-    (tmp_path / "run.sp").write_text(deck.replace("tran 50p ", "tran 25p "))
-    shutil.copy(run / "cells.spice", tmp_path / "cells.spice")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(RUN / "spice"), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=env, timeout=600)
-    assert done.returncode == 0, done.stdout[-2000:]
-    (tmp_path / "run.log").write_text(done.stdout)
-    half = figures.log_values(tmp_path / "run.log", ["t_resolve_ns"])["t_resolve_ns"]
+    half = figures.log_values(rerun_with_step(run, "50p", "25p", 1, tmp_path), ["t_resolve_ns"])["t_resolve_ns"]
     full = figures.log_values(run / "run.log", ["t_resolve_ns"])["t_resolve_ns"]
     assert abs(half - full) <= 0.01 * full, f"t_resolve_ns {full:.4f} at 50 ps, {half:.4f} at 25 ps"
 
@@ -82,15 +88,7 @@ def test_offset_figures_at_half_the_tran_step(tmp_path):
     """One offset run (tt, 27 C, sample 1) again with half the first tran argument: T1 within the
     search's 0.5 mV resolution, keep within 1%."""
     run = SPEC / "offset" / "tt_temp_27_sample_1"
-    deck = (run / "run.sp").read_text()
-    assert deck.count("tran 100p ") == 6, "the offset deck no longer has its six 'tran 100p'"
-    (tmp_path / "run.sp").write_text(deck.replace("tran 100p ", "tran 50p "))
-    shutil.copy(run / "cells.spice", tmp_path / "cells.spice")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(RUN / "spice"), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=env, timeout=900)
-    assert done.returncode == 0, done.stdout[-2000:]
-    (tmp_path / "run.log").write_text(done.stdout)
-    half = figures.log_values(tmp_path / "run.log", ["vos_mv", "keep"])
+    half = figures.log_values(rerun_with_step(run, "100p", "50p", 6, tmp_path), ["vos_mv", "keep"])
     full = figures.log_values(run / "run.log", ["vos_mv", "keep"])
     assert abs(half["vos_mv"] - full["vos_mv"]) <= 0.5, (full, half)
     assert abs(half["keep"] - full["keep"]) <= 0.01 * full["keep"], (full, half)
