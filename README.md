@@ -1,7 +1,7 @@
 # mesial-strobe
 
 mesial-strobe sizes a cross-sensing SRAM column on SKY130 (sky130A) at
-VDD = 1.0 V from a statistical read-delay model, then proves the sizing on a
+VDD = 1.0 V from a statistical read-delay model, then checks the sizing on a
 laid-out, extracted block. A column reads a bit with two latch decisions, the
 second with BL and BLB swapped (SWT), and flags the read (ERR) when both agree,
 i.e. when the sense amplifier's offset rather than the bitline signal decided.
