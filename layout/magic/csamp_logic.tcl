@@ -9,7 +9,7 @@
 # the drawn devices are checked against .subckt csamp_logic of cells/csamp.spice before drawing.
 #
 # Floor plan, for the wiring of the SAE-to-output path (rows, top to bottom; see rows):
-#   row 0  SA2 under the core's SAEI pin, its 12 pfet fingers on one met1 strap (SAEI) and one
+#   row 0  SA2 under the core's SAEI pin, its pfet fingers (clk_p nf) on one met1 strap (SAEI) and one
 #          poly comb (SAEB); on the nfet side under those fingers the S1/S2 write stacks of the
 #          four capture latches, whose S1 gates are DN and DP; DNI and DPI at the two ends. All of
 #          DN's and DP's loads are in this row, under their pins.
@@ -37,10 +37,10 @@
 # and SWT met3 lines across the cell; Q and ERR met2 stubs at the bottom edge. The nwell runs
 # 0.19 um past both sides, as the kit's standard cells draw it, for abutted columns.
 # A run prints the size, pins, rails, rows and trunks (with ::csamp_logic::verbose set, also each
-# row's tracks and each net's wire lengths by layer). As last run (cells/csamp.sizing.json and
-# csamp_core.tcl of 68e9acc, the core's pins 0.84 um apart about its axis):
+# row's tracks and each net's wire lengths by layer). As `make gds` ran it at commit 64605d0
+# (cells/csamp.sizing.json of that commit; the figures move with the sizes):
 #
-#   cell 10.000 um wide x 37.110 um high, 5 rows, 29 met2 trunks
+#   cell 10.000 um wide x 44.890 um high, 5 rows, 29 met2 trunks
 #   | pin   | layer | where                          | centre x | centre y |
 #   |-------|-------|--------------------------------|----------|----------|
 #   | VSS   | met2  | stub 0.26 wide, top edge       |  2.480   |          |
@@ -49,12 +49,11 @@
 #   | SAEI  | met2  | stub 0.26 wide, top edge       |  5.000   |          |
 #   | DP    | met2  | stub 0.26 wide, top edge       |  5.840   |          |
 #   | G_SWP | met2  | stub 0.26 wide, top edge       |  6.680   |          |
-#   | VDDS  | met1  | top rail 0.48 high, full width |          | 36.710   |
-#   | Q     | met2  | stub 0.26 wide, bottom edge    |  6.140   |          |
-#   | ERR   | met2  | stub 0.26 wide, bottom edge    |  4.380   |          |
-#   | SAE   | met3  | line 0.40 high, full width     |          | 22.310   |
-#   | SWT   | met3  | line 0.40 high, full width     |          |  8.550   |
-#   Rails, met1 0.48 high, full width, centre y: VDDS 36.710 22.310 8.550; VSS 29.640 15.480 0.400.
+#   | VDDS  | met1  | top rail 0.48 high, full width |          | 44.490   |
+#   | Q     | met2  | stub 0.26 wide, bottom edge    |  7.070   |          |
+#   | ERR   | met2  | stub 0.26 wide, bottom edge    |  5.310   |          |
+#   | SAE   | met3  | line 0.40 high, full width     |          | 28.090   |
+#   | SWT   | met3  | line 0.40 high, full width     |          | 10.430   |
 
 package require json
 
