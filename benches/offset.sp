@@ -5,7 +5,8 @@
 * Successive approximation over dV finds, each to 0.5 mV or better:
 *   vos_mv     T1, the dV (BL - BLB) where decision 1 flips: 9 steps over +-128 mV, decision 1 alone
 *   t2_mv      T2, the dV (before decision 1) where decision 2 flips, decision 2 = Q xor ERR:
-*              8 steps over +-48 mV around -1.25 T1 (T2 = Vos2 / k with k near 0.8)
+*              8 steps over +-48 mV around -1.25 T1 (T2 near -T1 / k); in the sign-off run of
+*              docs/datasheet.md no sample ended within 0.5 mV of that window's edges
 *   keep       g, the fraction of the bitline differential left after one CS operation, from +50 mV
 *              and -50 mV, so that a disturbance common to both cancels
 *   err_lo_mv, err_hi_mv   the dV on each side beyond which ERR stays low: 4 steps over 8 mV outwards

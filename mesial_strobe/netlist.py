@@ -148,7 +148,7 @@ def number(value):
 
 def junctions(w_um, nf):
     """Drain and source areas (um^2) and perimeters (um) of nf fingers of width w_um with 0.29 um
-    contacted diffusion, as the kit's schematics give them: with an odd nf the source has the extra
+    contacted diffusion, as the kit's schematics give them: with an even nf the source has the extra
     stripe. Without them a schematic simulation leaves out the junctions that extraction has."""
     drains, sources = (nf + 1) // 2, (nf + 2) // 2
     return {"ad": drains * w_um * 0.29, "as": sources * w_um * 0.29,

@@ -11,8 +11,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "fixtures" / "stub_comparator.sp"
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-
 
 def run_bench(tmp_path, bench, **params):
     """Run benches/BENCH.sp on the stub at VDD = 1.0 V; return {name: value} of its 'name = value' lines."""
@@ -22,6 +20,7 @@ def run_bench(tmp_path, bench, **params):
     text = "\n".join(header) + "\n" + STUB.read_text() + deck
     (tmp_path / "run.sp").write_text(text)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    assert shutil.which("ngspice"), "ngspice is not on PATH: the bench tests cannot run"
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", done.stdout)}

@@ -26,12 +26,12 @@ def test_patch_says_it_is_a_deliberate_test_bug(name):
     assert first.lower().startswith("deliberate test bug"), first
 
 
-@pytest.mark.skipif(shutil.which("patch") is None, reason="patch is not on PATH")
 @pytest.mark.parametrize("name", PATCHES)
 def test_patch_applies_to_the_tree(name, tmp_path):
     text = (ROOT / name).read_text()
     for target in re.findall(r"(?m)^\+\+\+ b/(\S+)", text):
         (tmp_path / target).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / target, tmp_path / target)
+    assert shutil.which("patch"), "patch is not on PATH: the fault patches cannot be tried"
     done = subprocess.run(["patch", "-p1", "--dry-run", "--fuzz=0", "-i", str(ROOT / name)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

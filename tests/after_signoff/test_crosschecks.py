@@ -68,13 +68,13 @@ def rerun_with_step(run, old, new, count, tmp_path):
     (tmp_path / "run.sp").write_text(deck.replace(f"tran {old} ", f"tran {new} "))
     shutil.copy(run / "cells.spice", tmp_path / "cells.spice")
     env = dict(os.environ, SPICE_USERINIT_DIR=str(RUN / "spice"), OMP_NUM_THREADS="1")
+    assert shutil.which("ngspice"), "ngspice is not on PATH: the second simulation cannot run"
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=env, timeout=900)
     assert done.returncode == 0, done.stdout[-2000:]
     (tmp_path / "run.log").write_text(done.stdout)
     return tmp_path / "run.log"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_resolve_time_at_half_the_tran_step(tmp_path):
     """The resolve deck that signoff ran, run again with half the first tran argument: within 1%."""
     run = resolve_run()
@@ -83,7 +83,6 @@ def test_resolve_time_at_half_the_tran_step(tmp_path):
     assert abs(half - full) <= 0.01 * full, f"t_resolve_ns {full:.4f} at 50 ps, {half:.4f} at 25 ps"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 def test_offset_figures_at_half_the_tran_step(tmp_path):
     """One offset run (tt, 27 C, sample 1) again with half the first tran argument: T1 within the
     search's 0.5 mV resolution, keep within 1%."""

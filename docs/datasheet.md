@@ -8,8 +8,9 @@ at the end of its SAE pulse (DN = DP = 0) reads as agreement, ERR = 1. Ports BL 
 VSS. Netlist `cells/csamp.spice`, generated from `cells/csamp.sizing.json` (hand sizing; the `size`
 command takes over in step 4 of the plan); layout `layout/magic/csamp.tcl`.
 
-Every figure below comes from one run: `signoff run signoff/sacol.toml` on 2026-12-20 (commit
-"figures: Cox in fF/um^2 ...", report `build/signoff/sacol/report.json`), on the Magic-extracted
+Every figure below comes from one run: `signoff run signoff/sacol.toml` on 2026-12-20 at commit
+0740064 (later commits touched only comments of the layout and bench scripts; the CI runs of later
+commits ended the same way; report `build/signoff/sacol/report.json`), on the Magic-extracted
 csamp (parasitics "c"), VDD = VDDS = 1.0 V. Its last line: `SIGNOFF OPEN sacol` (the open items are
 in `signoff/pending`). Statistics over the 30 mismatch samples of each point were taken from the run
 logs (`build/signoff/sacol/spec/offset/*/run.log`).
