@@ -33,6 +33,10 @@ CORE = [
     ("XMR3", "X", "SAEI", "VDDS", "VDDS", "rst"),
     ("XMR4", "Y", "SAEI", "VDDS", "VDDS", "rst"),
     ("XMT", "TAIL", "SAEI", "VSS", "VSS", "tail"),
+    # TAIL reset: while SAEI is low TAIL sits at VDDS, so the input pair has the same charge before
+    # each decision; a TAIL left to creep up through the input pair carries the last decision's
+    # channel charge across the swap (docs/review.md, second review, case 1).
+    ("XMTR", "TAIL", "SAEI", "VDDS", "VDDS", "rst"),
     # Output buffers: DN = 1 when the latch decided INP > INN, DP = 1 for INP < INN. The LVT pull-up
     # takes its source from SAEI, which is high only while SAE is: idle, SAEI = DN = 0 and it has no
     # voltage across it, yet it turns on while the falling output is still near VDD.
@@ -106,11 +110,39 @@ LOGIC = [
     *inverter("QO", "A1_B", "Q", "logic_n", "q_p"),
 ]
 
+# Hysteresis of the second decision. While the straight pair is off (G_STR high: the swap and the
+# swapped state) the bitline on Q's losing side is lifted by a MOS capacitor: Q = 1 (decision 1 read
+# BL high) lifts BLB through KA, Q = 0 lifts BL through KB. After the swap that bitline faces the
+# input that lost decision 1, so decision 2 is pushed towards the same latch decision, i.e. towards
+# ERR = 1, whatever the column's own offset. A column whose two decisions differ in offset by less
+# than the lift then flags dV = 0 (docs/review.md, second review, case 1). The lift is charge on the
+# bitline itself, so it leaves with the swap back on the same bitline and never outlives the
+# swapped state. KA and KB are passed from G_STR (low when idle), so their lvt pull-ups never have
+# VDD across them idle; QB may be low when idle, so its pull-up is pfet_01v8.
+HYS = [
+    ("XMHQN", "QB", "Q", "VSS", "VSS", "hys_n"),
+    ("XMHQP", "QB", "Q", "VDDS", "VDDS", "hys_qp"),
+    ("XMHGN", "GB", "G_STR", "VSS", "VSS", "hys_n"),
+    ("XMHGP", "GB", "G_STR", "VDDS", "VDDS", "hys_p"),
+    ("XMHAP", "KA", "QB", "G_STR", "VDDS", "hys_p"),
+    ("XMHAN", "KA", "QB", "VSS", "VSS", "hys_n"),
+    ("XMHAG", "KA", "GB", "VSS", "VSS", "hys_n"),
+    ("XMHBP", "KB", "Q", "G_STR", "VDDS", "hys_p"),
+    ("XMHBN", "KB", "Q", "VSS", "VSS", "hys_n"),
+    ("XMHBG", "KB", "GB", "VSS", "VSS", "hys_n"),
+    # Capacitors: gate on the bitline, source and drain on K; K rising empties the channel and
+    # lifts the bitline.
+    ("XMHCA", "KA", "BLB", "KA", "VSS", "hys_cap"),
+    ("XMHCB", "KB", "BL", "KB", "VSS", "hys_cap"),
+]
+
 SUBCKTS = [
     ("csamp_core", "BL BLB SAEI G_STR G_SWP DN DP VDDS VSS", CORE,
      "swap switches, StrongARM latch, output buffers"),
     ("csamp_logic", "SAE SWT DN DP SAEI G_STR G_SWP Q ERR VDDS VSS", LOGIC,
      "SAE and SWT input buffers, break-before-make swap control, capture latches, ERR"),
+    ("csamp_hys", "Q G_STR BL BLB VDDS VSS", HYS,
+     "hysteresis of the second decision: lifts the bitline on Q's losing side while swapped"),
 ]
 TOP_PORTS = "BL BLB SAE SWT Q ERR VDDS VSS"
 GROUPS = sorted({row[5] for _, _, rows, _ in SUBCKTS for row in rows})
@@ -182,6 +214,7 @@ def render(sizing, source_name, digest):
         f".subckt csamp {TOP_PORTS}",
         "XCORE BL BLB SAEI G_STR G_SWP DN DP VDDS VSS csamp_core",
         "XLOGIC SAE SWT DN DP SAEI G_STR G_SWP Q ERR VDDS VSS csamp_logic",
+        "XHYS Q G_STR BL BLB VDDS VSS csamp_hys",
         ".ends csamp",
         "",
     ]
