@@ -4,8 +4,15 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         layout/magic/csamp.tcl </dev/null
 #
-# csamp = XCORE (csamp_core, layout/magic/csamp_core.tcl) above
-#         XLOGIC (csamp_logic, layout/magic/csamp_logic.tcl).
+# csamp = XHYS (csamp_hys, layout/magic/csamp_hys.tcl) on top, its bottom
+#         edge on XCORE's top edge (BL, BLB, G_STR, VSS, VDDS meet there),
+#         above XCORE (csamp_core, layout/magic/csamp_core.tcl)
+#         above XLOGIC (csamp_logic, layout/magic/csamp_logic.tcl).
+# Q runs from the logic's bottom stub to csamp_hys on met4: along the bottom
+# edge to the left side (x = -4.41 um, over the G_STR corridor) and up;
+# a twin on the right side, joined to it along the core's bottom edge, runs
+# up over the core to csamp_hys, so that BL and BLB (and INP and INN) see
+# Q alike.
 # The logic's outline is centred under the core's axis. Between them a
 # channel carries SAEI G_STR G_SWP DN DP VDDS VSS: met2 down from each core
 # pin and up from each logic pin, one met1 track per net (a dogleg where the
@@ -18,9 +25,10 @@
 # or full-width met1 rails (reached by a met2 riser where the logic has no
 # met2), SAE SWT Q ERR on any metal (labelled here on the same shape).
 # Top-cell ports, in the subckt's order: BL BLB SAE SWT Q ERR VDDS VSS (BL
-# and BLB on met3 at the top edge); plain labels on DN DP SAEI G_STR G_SWP
-# for benches.
-# Until csamp_logic.tcl exists, the core is drawn alone.
+# and BLB on met3 at the top edge, which is csamp_hys's); plain labels on DN
+# DP SAEI G_STR G_SWP for benches (on the core's bottom pins).
+# Until csamp_logic.tcl exists, the core and csamp_hys are drawn alone, with
+# Q unrouted.
 #
 # Settable before sourcing (for scratch runs): ms::magdir (build/mag),
 # ::csamp_gds (build/gds/csamp.gds), ::csamp_logic_tcl, ::csamp_sizing.
@@ -32,6 +40,7 @@ if {![info exists ::csamp_logic_tcl]} { set ::csamp_logic_tcl layout/magic/csamp
 
 set here [file dirname [info script]]
 source [file join $here csamp_core.tcl]
+source [file join $here csamp_hys.tcl]
 set have_logic [file exists $::csamp_logic_tcl]
 if {$have_logic} { source $::csamp_logic_tcl }
 
@@ -175,6 +184,33 @@ proc csamp::channel {nets core_x logic_x xmin xmax} {
     return $order
 }
 
+# Q from csamp_logic's bottom stub up to csamp_hys on met4: via2 and via3 on
+# the stub, met4 along the bottom edge to csamp_hys's Q x (the left side,
+# clear of BL, BLB and the latch) and up to csamp_hys's bottom edge. Met4 is
+# the only layer free over the whole height (SAE and SWT are met3 across
+# csamp_logic).
+proc csamp::q_met4 {qpin dx dy} {
+    lassign $qpin bb layer
+    lassign $bb x1 y1 x2 y2
+    if {$layer ne "metal2"} { error "csamp: csamp_logic's Q pin is on $layer; expected a met2 stub" }
+    set xq [expr {($x1 + $x2) / 2 + $dx}]
+    set yq [expr {$y1 + $dy + [ms::i 0.25]}]   ;# met3 pad (0.5 um) inside the bottom edge
+    set x4 $::csamp_hys::xq
+    set w4 [ms::i 0.30]
+    ms::via2 $xq $yq
+    ms::via3 $xq $yq
+    ms::cbox metal3 $xq $yq [ms::i 0.5] [ms::i 0.5]   ;# met3 area 0.24 um^2 (met3.6)
+    ms::hwire metal4 $yq [expr {min($xq, $x4) - $w4 / 2}] [expr {max($xq, $x4) + $w4 / 2}] $w4
+    ms::vwire metal4 $x4 [expr {$yq - $w4 / 2}] 0 $w4
+    # its twin on the right over csamp_core, joined along the core's bottom
+    # edge: BL and BLB, INP and INN see Q alike
+    set yb $::csamp_core::ybot
+    ms::hwire metal4 [expr {$yb + $w4 / 2}] [expr {$x4 - $w4 / 2}] [expr {-$x4 + $w4 / 2}] $w4
+    ms::vwire metal4 [expr {-$x4}] $yb 0 $w4
+    puts [format "csamp Q: met4 from csamp_logic's stub at x %.3f um to csamp_hys at x %.3f um" \
+              [expr {$xq / 200.0}] [expr {$x4 / 200.0}]]
+}
+
 proc csamp::draw {have_logic} {
     variable ::csamp_core::pin
     set W2 [ms::i 0.20]
@@ -188,6 +224,9 @@ proc csamp::draw {have_logic} {
     box values 0 0 0 0
     getcell csamp_core child 0 0 parent 0 0
     identify XCORE
+    # csamp_hys on the core's top edge: origin (bottom edge, axis) at 0 0
+    getcell csamp_hys child 0 0 parent 0 0
+    identify XHYS
     set ybot $::csamp_core::ybot
     set nets {SAEI G_STR G_SWP DN DP VDDS VSS}
 
@@ -257,6 +296,7 @@ proc csamp::draw {have_logic} {
                 puts [format "csamp channel: %-5s straight at x %7.3f um" $n [expr {$x / 200.0}]]
             }
         }
+        csamp::q_met4 [dict get $lpin Q] $dx $dy
         set k 0
         foreach sn $order { dict set track [lindex $sn 0] [expr {$ytr0 + $TP * $k}]; incr k }
         set k 0
@@ -296,9 +336,10 @@ proc csamp::draw {have_logic} {
     set pl [ms::i 0.3]
     set xbl $::csamp_core::xbl
     set p3 [ms::i 0.15]
+    set yt $::csamp_hys::height
     foreach {n x i} [list BL -$xbl 1 BLB $xbl 2] {
-        ms::rect metal3 [expr {$x - $p3}] [expr {-$pl}] [expr {$x + $p3}] 0
-        ms::pin metal3 [expr {$x - $p3}] [expr {-$pl}] [expr {$x + $p3}] 0 $n $i
+        ms::rect metal3 [expr {$x - $p3}] [expr {$yt - $pl}] [expr {$x + $p3}] $yt
+        ms::pin metal3 [expr {$x - $p3}] [expr {$yt - $pl}] [expr {$x + $p3}] $yt $n $i
     }
     if {$have_logic} {
         set i 3

@@ -9,10 +9,15 @@
 #
 # Ports, in the subckt's order: BL BLB SAEI G_STR G_SWP DN DP VDDS VSS.
 #
-# Interface to csamp_logic, which csamp.tcl places below this cell.
+# Interface to csamp_logic, which csamp.tcl places below this cell, and to
+# csamp_hys, which it places on the top edge.
 # x = 0 is the core's axis of symmetry; y = 0 its top edge. A run prints
 # the size and the pins and leaves them in
 #   ::csamp_core::pin(NAME) = {x y}   bottom pins, internal units (5 nm)
+#   ::csamp_core::tpin(NAME) = x      top pins G_STR, VSS, VDDS (met2 0.20 um
+#                                     wide ending on the top edge: the G_STR,
+#                                     VSS and VDDS corridors carried on up;
+#                                     x = -4.41, -3.99, +3.99 um today)
 #   ::csamp_core::ybot                the bottom edge (the cell's lowest shape)
 #   ::csamp_core::xbl                 BL at x = -xbl, BLB at +xbl (met3, top edge)
 #   ::csamp_core::halfwidth           the cell spans -halfwidth .. +halfwidth
@@ -42,14 +47,21 @@
 #   BL (met3) down onto the switches; BLB's crossing (met2) and BL's (met3) over the rail
 #   n-tap VDDS rail; G_STR li strap; switch gate contacts and the G_SWP li strap
 #   row S (n-well):  XMS1 [BL | G_STR | INP]  XMS4 [INP | G_SWP | BLB]
-#   INP li strap; SAEI met1 line (gates of XMT, XMR3, XMR4)
+#   INP li strap, beside XMTR
+#   on the axis, in row S's n-well: XMTR [TAIL | SAEI | VDDS]; a met1 line at
+#     its middle from its VDDS stripe to the VDDS corridor, and a twin to the
+#     VSS corridor on the left
+#   SAEI met1 line on the poly contact of the XMT-XMTR gate column (gates of
+#     XMT, XMTR, XMR3, XMR4); TAIL li from XMTR down to XM1's TAIL stripe
+#     (x = -0.6 um), a TAIL twin up from XM2's (x = +0.6 um)
 #   row I: XMR3 [VDDS | SAEI | X] (n-well)  XM1 [X | INP | TAIL]  XMT [TAIL | SAEI | VSS] (centre)
 #   X li line; p-tap VSS rail (its li broken where X crosses)
 #   row N:          XMBN1 [DN | OUTN | VSS]                     XM3 [OUTN | OUTP | X]
 #   gap: gate columns XM3-XM5 and XMBN1-XMBP1 (poly); OUTN and OUTP li lines
 #   row P (n-well): XMBP1 [DN | OUTN | SAEI]  XMR1 [VDDS | SAEI | OUTN]  XM5 [OUTN | OUTP | VDDS]
 #   SAEI met1 line (gate of XMR1, source of XMBP1); met1 DN, G_STR, VSS to their pins; n-tap VDDS rail
-#   met2 up the side, outside in: G_STR (to its strap), VSS (to its rail), DN (from the inverter)
+#   met2 up the side, outside in: G_STR (to its strap), VSS (to its rail), DN (from the inverter);
+#     G_STR and VSS, and VDDS on the right, go on up to the top edge for csamp_hys
 # Why: OUTN joins XM3, XM5, XMR1 and the gates of XM4, XM6, XMBN1, XMBP1
 # within the gap between rows N and P, on li only: the drains of each side
 # meet on a short vertical li, and each side's drain net runs on one li line
@@ -62,71 +74,26 @@
 # switches, and the bitlines come straight down onto them. G_STR and G_SWP
 # stay above row S, INP and INN below it; every G_STR and G_SWP shape near
 # row S has a twin on the other side (unconnected where the net needs only
-# one), so INP and INN see the same coupling to each.
+# one), so INP and INN see the same coupling to each. XMTR sits on the axis
+# over XMT, so that TAIL and SAEI stay on the axis; TAIL leaves XMTR on the
+# left only, and the TAIL twin on the right (its length beside XMTR chosen
+# so) gives INN the coupling to TAIL that INP has: 0.148 fF each in the
+# extraction of `signoff extract signoff/sacol.toml csamp` at the commit
+# that added XMTR.
 
 source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval csamp_core {
     variable pin
+    variable tpin
     variable xbl
     variable ybot
     variable halfwidth
 }
 
-# Gate contact of a gencell drawn without one: poly from the gate's end
-# (side t or b) to YP, across to XP, and a poly contact there. The poly
-# between the gate's end and the contact is one block: no poly notch.
-# (Internal units: 33 and 27 are half the 0.33 x 0.27 um poly head, 10 the
-# 0.05 um overlap into the gate's end.)
-proc csamp_core::gate {inst side xp yp} {
-    upvar #0 ms::dev dev
-    lassign $dev($inst,g) gx1 gy1 gx2 gy2
-    lassign $dev($inst,p) px1 py1 px2 py2
-    set xg [expr {($gx1 + $gx2) / 2}]
-    set hn [expr {max(15, min($gx2 - $gx1, 66) / 2)}]
-    set ye [expr {$side eq "t" ? $py2 - 10 : $py1 + 10}]
-    set yf [expr {$side eq "t" ? $yp + 27 : $yp - 27}]
-    ms::rect poly [expr {min($xg - $hn, $xp - 33)}] $ye [expr {max($xg + $hn, $xp + 33)}] $yf
-    ms::pc $xp $yp
-}
-
-# li from a stripe {xc x1 x2 y1 y2} to Y, as far as it goes beyond the stripe.
-proc csamp_core::stub {st y} {
-    lassign $st xc x1 x2 y1 y2
-    ms::rect locali $x1 [expr {min($y - 17, $y1)}] $x2 [expr {max($y + 17, $y2)}]
-}
-
-# Poly column joining the gates of NINST and PINST (either above the other),
-# with a poly bar to a contact at XP YP in the gap between them; where the
-# bar comes within 0.21 um of a gate's end, the space between is filled.
-proc csamp_core::column {ninst pinst xp yp} {
-    upvar #0 ms::dev dev
-    lassign $dev($ninst,g) nx1 ny1 nx2 ny2
-    lassign $dev($pinst,g) qx1 qy1 qx2 qy2
-    lassign $dev($ninst,p) - npy1 - npy2
-    lassign $dev($pinst,p) - ppy1 - ppy2
-    # the facing poly ends: lower device's top, upper device's bottom
-    if {$ny1 > $qy1} {
-        set ylo [expr {$ppy2 - 10}]; set yhi [expr {$npy1 + 10}]
-    } else {
-        set ylo [expr {$npy2 - 10}]; set yhi [expr {$ppy1 + 10}]
-    }
-    set xg [expr {($nx1 + $nx2) / 2}]
-    set w [expr {max(30, min($nx2 - $nx1, $qx2 - $qx1))}]
-    set h [expr {$w / 2}]
-    ms::rect poly [expr {$xg - $h}] $ylo [expr {$xg + $h}] $yhi
-    set xa [expr {min($xg - $h, $xp - 33)}]
-    set xb [expr {max($xg + $h, $xp + 33)}]
-    set ya [expr {$yp - 27}]
-    set yb [expr {$yp + 27}]
-    if {$ya - $ylo < 52} { set ya $ylo }
-    if {$yhi - $yb < 52} { set yb $yhi }
-    ms::rect poly $xa $ya $xb $yb
-    ms::pc $xp $yp
-}
-
 proc csamp_core::draw {sizing} {
     variable pin
+    variable tpin
     variable xbl
     variable ybot
     variable halfwidth
@@ -228,9 +195,16 @@ proc csamp_core::draw {sizing} {
         set yv  [expr {$yv + $d}]
     }
     set yIt [expr {$yIb + max($w(in), $w(t), $w(rt))}]
-    set yS2 [expr {$yIt + $PD + [ms::i 0.30]}]           ;# SAEI line over row I's gates
-    set yP1 [expr {$yS2 + $LP}]                          ;# INP strap
-    set ySb [expr {$yP1 + $LC + $e(sw)}]                 ;# row S bottoms
+    # SAEI line on the poly contact between XMT and XMTR: the contact's li
+    # 0.17 um from XMT's stripes below (0.275 = stripe end 0.02 + 0.17 + half
+    # the li 0.085, also licon 0.19 from ndiff) and 0.32 um from XMTR's pdiff.
+    set yS2 [expr {$yIt + [ms::i 0.275]}]                ;# SAEI line over row I's gates
+    # XMTR's own n-well (the gencell's) 0.34 um from XMT's ndiff
+    set wb [expr {[lindex [ms::geom $c(rt) d] 1] - [lindex [ms::geom $c(rt) w] 1]}]
+    set yTb [expr {max($yS2 + $PD, $yIt + $NS + max($NW, $wb))}]   ;# XMTR bottom
+    set yTt [expr {$yTb + $w(rt)}]
+    set ySb [expr {$yTt + $DG}]                          ;# row S bottoms (one n-well with XMTR)
+    set yP1 [expr {$ySb - $LC - $e(sw)}]                 ;# INP strap, beside XMTR
     set ySt [expr {$ySb + $w(sw)}]
     set yPS [expr {$ySt + $PD}]                          ;# switch gate contacts, G_SWP strap
     set yG2 [expr {$yPS + $T1}]                          ;# G_STR strap
@@ -238,7 +212,7 @@ proc csamp_core::draw {sizing} {
     set yb  $yVT                                         ;# BLB met2, over the rail (shielded from G)
     set ya  [expr {$yb + [ms::i 0.62]}]                  ;# BL met3, 0.3 um over BLB's via2
     set ytop [expr {max($yVT + $TH + $NW, $ya + $W3 / 2 + [ms::i 0.05])}]
-    foreach v {yVB yT1 yT2 yT3 yS yPt y2 y1 yNb yNt yR yX yIb yT yv yIt yS2 yP1 ySb ySt yPS yG2 yb ya yVT} {
+    foreach v {yVB yT1 yT2 yT3 yS yPt y2 y1 yNb yNt yR yX yIb yT yv yIt yS2 yTb yTt yP1 ySb ySt yPS yG2 yb ya yVT} {
         set $v [expr {[set $v] - $ytop}]
     }
     set ybot [expr {-$ytop}]
@@ -259,6 +233,7 @@ proc csamp_core::draw {sizing} {
         ms::place XMSI$L $c(sw) [expr {$sg * $as4}] [ms::oy $c(sw) b $ySb] $si
     }
     ms::place XMT $c(t) 0 [ms::oy $c(t) b $yIb]
+    ms::place XMTR $c(rt) 0 [ms::oy $c(rt) b $yTb]
 
     # ---- latch gap (row N above, row P below): OUTN (left) on y1, OUTP (right) on y2 ----
     foreach sg {-1 1} L {L R} {
@@ -267,19 +242,19 @@ proc csamp_core::draw {sizing} {
         set k [expr {$sg < 0 ? 0 : 1}]                   ;# index of the outer stripe
         set ki [expr {1 - $k}]
         # drains: XM3/XM4, XM5/XM6 (outer stripes), XMR1/XMR2 (inner stripe) to the line
-        csamp_core::stub [lindex $dev(XMN$L,s) $k] $yo
-        csamp_core::stub [lindex $dev(XMP$L,s) $k] $yo
-        csamp_core::stub [lindex $dev(XMR$L,s) $ki] $yo
+        ms::stub [lindex $dev(XMN$L,s) $k] $yo
+        ms::stub [lindex $dev(XMP$L,s) $k] $yo
+        ms::stub [lindex $dev(XMR$L,s) $ki] $yo
         # the line: from this side's inverter contact to the other side's latch contact
         ms::lih $yo [expr {$sg * $ai}] [expr {-$sg * $XC}]
         # gate columns: latch (contact on the other line), inverter (on this line)
-        csamp_core::column XMN$L XMP$L [expr {$sg * $XC}] $yx
-        csamp_core::column XMBN$L XMBP$L [expr {$sg * $ai}] $yo
+        ms::column XMN$L XMP$L [expr {$sg * $XC}] $yx
+        ms::column XMBN$L XMBP$L [expr {$sg * $ai}] $yo
         # DN / DP: the inverter drains (outer stripes) joined on the other line
         set xdn [lindex $dev(XMBN$L,s) $k 0]
         set xdp [lindex $dev(XMBP$L,s) $k 0]
-        csamp_core::stub [lindex $dev(XMBN$L,s) $k] $yx
-        csamp_core::stub [lindex $dev(XMBP$L,s) $k] $yx
+        ms::stub [lindex $dev(XMBN$L,s) $k] $yx
+        ms::stub [lindex $dev(XMBP$L,s) $k] $yx
         ms::lih $yx $xdn [expr {$sg * $aDN}]
         ms::lih $yx $xdp $xdn
         ms::mcon [expr {$sg * $aDN}] $yx v
@@ -294,17 +269,17 @@ proc csamp_core::draw {sizing} {
         set ki [expr {1 - $k}]
         # XMBP1 source (inner stripe) down to the line
         set xs [lindex $dev(XMBP$L,s) $ki 0]
-        csamp_core::stub [lindex $dev(XMBP$L,s) $ki] $yS
+        ms::stub [lindex $dev(XMBP$L,s) $ki] $yS
         ms::mcon $xs $yS h
         # XMR1 gate under it, moved inside, on the line
         set xg [expr {$sg * ($ar1 - $jr)}]
         set yg [expr {[lindex $dev(XMR$L,d) 1] - $PD}]
-        csamp_core::gate XMR$L b $xg $yg
+        ms::gate XMR$L b $xg $yg
         ms::liv $xg $yg $yS
         ms::mcon $xg $yS h
         # VDDS: XMR1 outer stripe, XM5 inner stripe down to the rail
-        csamp_core::stub [lindex $dev(XMR$L,s) $k] $yVB
-        csamp_core::stub [lindex $dev(XMP$L,s) $ki] $yVB
+        ms::stub [lindex $dev(XMR$L,s) $k] $yVB
+        ms::stub [lindex $dev(XMP$L,s) $ki] $yVB
     }
     set xw [expr {max($abp + $h(bp), $ar1 + $h(rt), $a3 + $h(px)) + $NW}]
     set ytw [expr {$yPt + $NW}]
@@ -324,13 +299,13 @@ proc csamp_core::draw {sizing} {
         set k [expr {$sg < 0 ? 0 : 1}]
         set ki [expr {1 - $k}]
         # XMBN1 source (inner stripe) up to the rail
-        csamp_core::stub [lindex $dev(XMBN$L,s) $ki] $yR
+        ms::stub [lindex $dev(XMBN$L,s) $ki] $yR
         # X: XM3's inner stripe, XM1's outer, XMR3's inner, on one line
         set x3 [lindex $dev(XMN$L,s) $ki 0]
         set xr [lindex $dev(XMX$L,s) $ki 0]
-        csamp_core::stub [lindex $dev(XMN$L,s) $ki] $yX
-        csamp_core::stub [lindex $dev(XMI$L,s) $k] $yX
-        csamp_core::stub [lindex $dev(XMX$L,s) $ki] $yX
+        ms::stub [lindex $dev(XMN$L,s) $ki] $yX
+        ms::stub [lindex $dev(XMI$L,s) $k] $yX
+        ms::stub [lindex $dev(XMX$L,s) $ki] $yX
         ms::lih $yX $xr $x3
     }
 
@@ -346,27 +321,60 @@ proc csamp_core::draw {sizing} {
         ms::vwire metal1 $xs $yR [expr {$yv + [ms::i 0.145]}] $M1
     }
     set xs [lindex $dev(XMT,s) 1 0]
-    csamp_core::stub [lindex $dev(XMT,s) 1] $yv
+    ms::stub [lindex $dev(XMT,s) 1] $yv
     ms::mcon $xs $yv v
-    # gates over row I: XMT and XMR3/XMR4 (SAEI) up to the SAEI line, XM1/XM2 (INP/INN) up to their straps
-    set yg [expr {[lindex $dev(XMT,d) 3] + $PD}]
-    csamp_core::gate XMT t 0 $yg
-    ms::liv 0 $yg $yS2
+    # gates over row I: XMT and XMTR (SAEI) on one poly column with its
+    # contact on the SAEI line, XMR3/XMR4 up to that line, XM1/XM2 (INP/INN)
+    # up to their straps
+    ms::column XMT XMTR 0 $yS2
     ms::mcon 0 $yS2 h
     ms::hwire metal1 $yS2 [expr {-($ar3 - $jr)}] [expr {$ar3 - $jr}] $M1
     foreach sg {-1 1} L {L R} {
         set k [expr {$sg < 0 ? 0 : 1}]
         set yg [expr {[lindex $dev(XMI$L,d) 3] + $PD}]
-        csamp_core::gate XMI$L t [expr {$sg * $a1}] $yg
+        ms::gate XMI$L t [expr {$sg * $a1}] $yg
         ms::liv [expr {$sg * $a1}] $yg $yP1
         set xg [expr {$sg * ($ar3 - $jr)}]
         set yg [expr {[lindex $dev(XMX$L,d) 3] + $PD}]
-        csamp_core::gate XMX$L t $xg $yg
+        ms::gate XMX$L t $xg $yg
         ms::liv $xg $yg $yS2
         ms::mcon $xg $yS2 h
         # XMR3 source (outer stripe) up to the top VDDS rail
-        csamp_core::stub [lindex $dev(XMX$L,s) $k] $yVT
+        ms::stub [lindex $dev(XMX$L,s) $k] $yVT
     }
+
+    # ---- XMTR [TAIL | SAEI | VDDS] over XMT ----
+    # TAIL: li from XMTR's left stripe down at x = -0.6 um (outside the SAEI
+    # contact's li) into the top of XM1's TAIL stripe; its twin at +0.6 um
+    # rises from XM2's TAIL stripe to just under XMTR, so that INP and INN
+    # each have TAIL beside their gate's li.
+    lassign [lindex $dev(XMTR,s) 0] xtr - - ytr1 -
+    set xj [ms::i 0.60]
+    foreach sg {-1 1} L {L R} {
+        lassign [lindex $dev(XMI$L,s) [expr {$sg < 0 ? 1 : 0}]] xi - - - yi2
+        set x [expr {$sg * $xj}]
+        set ye [expr {$sg < 0 ? $ytr1 + 34 : $ytr1 - 34 - 4}]
+        ms::rect locali [expr {$x - 17}] [expr {$yi2 - 34}] [expr {$x + 17}] $ye
+        ms::rect locali [expr {min($x, $xi) - 17}] [expr {$yi2 - 34}] [expr {max($x, $xi) + 17}] $yi2
+    }
+    ms::rect locali [expr {-$xj - 17}] $ytr1 [expr {$xtr + 17}] [expr {$ytr1 + 34}]
+    # the twin goes on up beside XMTR's VDDS stripe (li 0.17 um from it) for
+    # 0.6 um: the length at which INP's and INN's couplings to TAIL match
+    set xw [expr {[lindex $dev(XMTR,s) 1 0] + [ms::i 0.34]}]
+    set yw [expr {$ytr1 + [ms::i 0.60]}]
+    ms::rect locali [expr {$xj - 17}] [expr {$ytr1 - 72}] [expr {$xw + 17}] [expr {$ytr1 - 38}]
+    ms::rect locali [expr {$xw - 17}] [expr {$ytr1 - 72}] [expr {$xw + 17}] $yw
+    # VDDS: met1 from the right stripe to the VDDS corridor; its twin (VSS, on
+    # the VSS corridor) crosses INP's gate li as this line crosses INN's.
+    set ym [expr {($yTb + $yTt) / 2}]
+    set xv [lindex $dev(XMTR,s) 1 0]
+    ms::mcon $xv $ym h
+    ms::hwire metal1 $ym [expr {$xv - [ms::i 0.145]}] [expr {$aVS + [ms::i 0.16]}] $M1
+    ms::via1 $aVS $ym h v
+    ms::hwire metal1 $ym [expr {-$aVS - [ms::i 0.16]}] [expr {-$xv + [ms::i 0.145]}] $M1
+    ms::via1 -$aVS $ym h v
+    # its n-well joins row S's
+    ms::rect nwell [expr {-$h(rt) - $NW}] [expr {$yTb - $NW}] [expr {$h(rt) + $NW}] $ySb
 
     # ---- row S: INP strap, bitline stacks, gate straps ----
     set yland [expr {($ySt + $ySb) / 2}]
@@ -376,15 +384,15 @@ proc csamp_core::draw {sizing} {
         # INP: XMS1's inner stripe and XMS4's outer stripe, down to XM1's gate
         set xa [lindex $dev(XMSO$L,s) $ki 0]
         set xb [lindex $dev(XMSI$L,s) $k 0]
-        csamp_core::stub [lindex $dev(XMSO$L,s) $ki] $yP1
-        csamp_core::stub [lindex $dev(XMSI$L,s) $k] $yP1
+        ms::stub [lindex $dev(XMSO$L,s) $ki] $yP1
+        ms::stub [lindex $dev(XMSI$L,s) $k] $yP1
         ms::lih $yP1 [expr {min($xa, $xb, $sg * $a1)}] [expr {max($xa, $xb, $sg * $a1)}]
         # bitline stripes: outer of XMS1 / XMS2, inner of XMS4 / XMS3
         set xbo($L) [lindex $dev(XMSO$L,s) $k 0]
         set xbi($L) [lindex $dev(XMSI$L,s) $ki 0]
         # gate contacts over the switches
-        csamp_core::gate XMSO$L t [expr {$sg * $as1}] $yPS
-        csamp_core::gate XMSI$L t [expr {$sg * $as4}] $yPS
+        ms::gate XMSO$L t [expr {$sg * $as1}] $yPS
+        ms::gate XMSI$L t [expr {$sg * $as4}] $yPS
         ms::liv [expr {$sg * $as1}] $yPS $yG2
         # G_SWP from XMS3's contact out to the right corridor, G_STR from its
         # strap's left end to the left corridor; each mirrored by an unconnected
@@ -461,6 +469,13 @@ proc csamp_core::draw {sizing} {
     ms::vwire metal2 $aVS $yVB $yVT $W2
     ms::via1 $aVS $yVB h v
     ms::via1 $aVS $yVT h v
+    # Top pins for csamp_hys above: G_STR, VSS and VDDS corridors on up to the top edge.
+    set tpin(G_STR) -$aG
+    set tpin(VSS) -$aVS
+    set tpin(VDDS) $aVS
+    ms::vwire metal2 -$aG $yG2 0 $W2
+    ms::vwire metal2 -$aVS $yVT 0 $W2
+    ms::vwire metal2 $aVS $yVT 0 $W2
 
     # ---- ports, in the subckt's order ----
     set pw [expr {$W2 / 2}]
@@ -479,6 +494,9 @@ proc csamp_core::draw {sizing} {
               [expr {2 * $halfwidth / 200.0}] [expr {-$ybot / 200.0}]]
     foreach name {VSS G_STR DN SAEI DP G_SWP VDDS} {
         puts [format "csamp_core pin %-5s met2 x %7.3f um (bottom edge)" $name [expr {[lindex $pin($name) 0] / 200.0}]]
+    }
+    foreach name {G_STR VSS VDDS} {
+        puts [format "csamp_core pin %-5s met2 x %7.3f um (top edge)" $name [expr {$tpin($name) / 200.0}]]
     }
 }
 

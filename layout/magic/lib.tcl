@@ -16,6 +16,8 @@
 #                                 tall) and met3 (0.33 um square) pads
 #   ms::mcon X Y ?M1?             mcon on li with its met1 pad (0.29 um long
 #                                 in direction M1, h or v)
+#   ms::via3 X Y                  via3 centred on X Y with its met3 (0.38 x
+#                                 0.32 um) and met4 (0.33 um square) pads
 #   ms::stack X Y                 li to met3: mcon, via1 and via2 stacked
 #   ms::pc X Y                    poly contact: licon on a 0.33 x 0.27 um poly
 #                                 head with a 0.33 x 0.17 um li pad
@@ -33,7 +35,8 @@
 #                                 Errors on nf or m other than 1.
 #   ms::parse_device CELL         (used by ms::device) stripes, gate, poly and
 #                                 diffusion of a gencell, read from its .mag
-#   ms::geom CELL KEY             that record: s, g, p, gt, gb or d (cell coordinates)
+#   ms::geom CELL KEY             that record: s, g, p, gt, gb, d or w (n-well,
+#                                 "" for an nfet) in cell coordinates
 #   ms::oy CELL EDGE Y            origin y that puts the diffusion's top (t)
 #                                 or bottom (b) edge at Y
 #   ms::place INST CELL X Y ?NAME?
@@ -47,6 +50,13 @@
 #   ms::pin LAYER X1 Y1 X2 Y2 NAME ?PORT?
 #                                 label a metal box; PORT makes it a port
 #                                 with that index
+#   ms::gate INST SIDE XP YP      gate contact of a device placed without one:
+#                                 poly from the gate's end (SIDE t or b) to a
+#                                 poly contact at XP YP
+#   ms::column NINST PINST XP YP  one poly column joining the gates of two
+#                                 devices above one another, with a poly
+#                                 contact at XP YP in the gap between them
+#   ms::stub STRIPE Y             li from a stripe {xc x1 x2 y1 y2} to Y
 #
 # A device record (after ms::place) holds, in the parent's coordinates:
 #   ms::dev(INST,s)    list of source/drain stripes {xc x1 x2 y1 y2} (the li
@@ -153,7 +163,7 @@ proc ms::parse_device {cell} {
     set text [read $f]
     close $f
     set layer ""
-    foreach k {dc pc li diff gate poly} { set r($k) {} }
+    foreach k {dc pc li diff gate poly nw} { set r($k) {} }
     # Magic writes lambda (10 nm) units unless a "magscale 1 2" line says 5 nm.
     set f 2
     foreach line [split $text "\n"] {
@@ -168,6 +178,7 @@ proc ms::parse_device {cell} {
             locali          { lappend r(li) $b }
             poly            { lappend r(poly) $b }
             nmos* - pmos*   { lappend r(gate) $b; lappend r(poly) $b }
+            nwell           { lappend r(nw) $b }
         }
     }
     set d [ms::bbox $r(diff)]
@@ -198,7 +209,8 @@ proc ms::parse_device {cell} {
         set pad [list [expr {$x1 - 16}] $y1 [expr {$x2 + 16}] $y2]
         if {$y1 >= $dy2} { set gt $pad } else { set gb $pad }
     }
-    return [dict create s $stripes gt $gt gb $gb d $d g $g p [ms::bbox $r(poly)]]
+    set w [expr {[llength $r(nw)] ? [ms::bbox $r(nw)] : ""}]
+    return [dict create s $stripes gt $gt gb $gb d $d g $g p [ms::bbox $r(poly)] w $w]
 }
 
 proc ms::bbox {boxes} {
@@ -276,6 +288,14 @@ proc ms::via2 {x y} {
     ms::cbox via2 $x $y 56 56
 }
 
+# via3: Magic draws it 0.32 um (0.2 um cut, 0.06 um border); met3 0.09 um
+# beyond the cut in x (via3.5), met4 0.065 um around it (met4.3).
+proc ms::via3 {x y} {
+    ms::cbox metal3 $x $y 76 64
+    ms::cbox metal4 $x $y 66 66
+    ms::cbox via3 $x $y 64 64
+}
+
 proc ms::stack {x y} {
     ms::mcon $x $y v
     ms::via1 $x $y v v
@@ -331,4 +351,56 @@ proc ms::pin {layer x1 y1 x2 y2 name {port ""}} {
     if {$port ne ""} {
         port make $port
     }
+}
+
+# Gate contact of a device drawn without one: poly from the gate's end (side
+# t or b) to YP, across to XP, and a poly contact there. The poly between the
+# gate's end and the contact is one block: no poly notch. (Internal units: 33
+# and 27 are half the 0.33 x 0.27 um poly head, 10 the 0.05 um overlap into
+# the gate's end.)
+proc ms::gate {inst side xp yp} {
+    variable dev
+    lassign $dev($inst,g) gx1 gy1 gx2 gy2
+    lassign $dev($inst,p) px1 py1 px2 py2
+    set xg [expr {($gx1 + $gx2) / 2}]
+    set hn [expr {max(15, min($gx2 - $gx1, 66) / 2)}]
+    set ye [expr {$side eq "t" ? $py2 - 10 : $py1 + 10}]
+    set yf [expr {$side eq "t" ? $yp + 27 : $yp - 27}]
+    ms::rect poly [expr {min($xg - $hn, $xp - 33)}] $ye [expr {max($xg + $hn, $xp + 33)}] $yf
+    ms::pc $xp $yp
+}
+
+# li from a stripe {xc x1 x2 y1 y2} to Y, as far as it goes beyond the stripe.
+proc ms::stub {st y} {
+    lassign $st xc x1 x2 y1 y2
+    ms::rect locali $x1 [expr {min($y - 17, $y1)}] $x2 [expr {max($y + 17, $y2)}]
+}
+
+# Poly column joining the gates of NINST and PINST (either above the other),
+# with a poly bar to a contact at XP YP in the gap between them; where the
+# bar comes within 0.26 um of a gate's end, the space between is filled.
+proc ms::column {ninst pinst xp yp} {
+    variable dev
+    lassign $dev($ninst,g) nx1 ny1 nx2 ny2
+    lassign $dev($pinst,g) qx1 qy1 qx2 qy2
+    lassign $dev($ninst,p) - npy1 - npy2
+    lassign $dev($pinst,p) - ppy1 - ppy2
+    # the facing poly ends: lower device's top, upper device's bottom
+    if {$ny1 > $qy1} {
+        set ylo [expr {$ppy2 - 10}]; set yhi [expr {$npy1 + 10}]
+    } else {
+        set ylo [expr {$npy2 - 10}]; set yhi [expr {$ppy1 + 10}]
+    }
+    set xg [expr {($nx1 + $nx2) / 2}]
+    set w [expr {max(30, min($nx2 - $nx1, $qx2 - $qx1))}]
+    set h [expr {$w / 2}]
+    ms::rect poly [expr {$xg - $h}] $ylo [expr {$xg + $h}] $yhi
+    set xa [expr {min($xg - $h, $xp - 33)}]
+    set xb [expr {max($xg + $h, $xp + 33)}]
+    set ya [expr {$yp - 27}]
+    set yb [expr {$yp + 27}]
+    if {$ya - $ylo < 52} { set ya $ylo }
+    if {$yhi - $yb < 52} { set yb $yhi }
+    ms::rect poly $xa $ya $xb $yb
+    ms::pc $xp $yp
 }
