@@ -35,7 +35,7 @@
 #     (G_STR), XMHAP-XMHAN (QB); li KB, QB, GB, KA straight up between the
 #     rows; met1 tracks T1 Q (from its met4 and via stack at the left side;
 #     a twin stack and met4 at the right side, and a Q stub under BLB), with
-#     G_STR's contact dropping to T0; T2 GB; T3 QB, symmetric about the axis
+#     G_STR's contact dropping to T0; T2 GB; T3 QB
 #   row N:  XMHBG [VSS | GB | KB]  XMHBN [KB | Q | VSS]  XMHQN [QB | Q | VSS] |
 #           XMHGN [VSS | G_STR | GB]  XMHAN [VSS | QB | KA]  XMHAG [KA | GB | VSS]
 #   p-tap VSS rail; K rises between XMHBG and XMHBN (XMHAN and XMHAG)
@@ -50,7 +50,9 @@
 # to or take from the hysteresis. So every wire of theirs that crosses one
 # bitline has a twin under the other, the met2 under the bitlines screens
 # the channel, and the gates of Q and QB (XMHBN, XMHAN) sit a row away from
-# the capacitors' contacts.
+# the capacitors' contacts. The wiring of KA, KB, GB and G_STR delays the
+# lift at the slow corners (KA rises through a pass pfet from G_STR once GB
+# has fallen), so none of them takes a detour.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -275,7 +277,7 @@ proc csamp_hys::tracks {} {
     ms::hwire metal1 $Y(2) [expr {-$X(ag) - $e}] [expr {$X(ag) + $e}] $M1
     foreach x [list -$X(ag) $X(ag) $X(GB)] { ms::mcon $x $Y(2) h }
     # T3: QB from the inverter to XMHAP-XMHAN
-    ms::hwire metal1 $Y(3) [expr {-$X(qb) - $e}] [expr {$X(qb) + $e}] $M1
+    ms::hwire metal1 $Y(3) [expr {$X(QB) - $e}] [expr {$X(qb) + $e}] $M1
     foreach x [list $X(QB) $X(qb)] { ms::mcon $x $Y(3) h }
 }
 
