@@ -107,7 +107,7 @@ LOGIC = [
     *latch("A2", "DN", "DNB", "EN1"),
     *latch("B2", "DP", "DPB", "EN1"),
     *aoi22("ER", "A1", "B2", "B1", "A2", "ERR"),
-    *inverter("QO", "A1_B", "Q", "logic_n", "q_p"),
+    *inverter("QO", "A1_B", "Q", "q_n", "q_p"),
 ]
 
 # Hysteresis of the second decision. While the straight pair is off (G_STR high: the swap and the

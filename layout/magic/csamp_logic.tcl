@@ -348,7 +348,7 @@ proc ::csamp_logic::rows {} {
               [inverter SW2 SWTB SWTI swc_n swi_p] \
               [nand2 BM2 SWTI G_STR G_SWP swc_n swp_p]] \
         [list [aoi22 ER A1 B2 B1 A2 ERR] \
-              [inverter QO A1_B Q logic_n q_p]]]
+              [inverter QO A1_B Q q_n q_p]]]
 }
 
 # --- placement -----------------------------------------------------------------------------------

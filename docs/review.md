@@ -36,4 +36,73 @@ simulation that shows it.
 | 1 | The plan's second cure for the near-zero miss, a deliberate systematic offset, leaves columns whose own random offset cancels it: their two decisions then straddle dV = 0, and 30 draws can miss them, so err_miss may pass while the fault ships. | The offset bench's ERR edges (err_lo_mv, err_hi_mv) of every sample, in the sign-off run: a sample whose band does not hold dV = 0 reads one data value wrong with ERR low at 0 mV. | Held: 71 of 450 samples (1 to 10 per point) leave dV = 0 unflagged, with no systematic offset added; T2 scatters about -T1/k by more than T2 - T1 alone suggests. | not built yet: the near-zero ERR design (a late-decision detector whose band covers T2 - T1 at all 15 points; no deliberate offset) comes with step 2; the rule is in signoff/pending (sacol:spec:err_miss), and tests/after_signoff/test_near_zero.py stands as a listed miss |
 | 2 | The model flags a bit only between T1 and T2, while the late-decision detector also flags decisions that resolve too late; a model DER of 5% can be 13% in the circuit. | The offset bench now also finds, for each sample, the dV on each side beyond which ERR stays low (err_lo_mv, err_hi_mv). One nominal run, `signoff sim signoff/sacol.toml offset --corner ss --at temp=-40 --samples 0` (extracted): T1 = -1.25 mV, T2 = 3.63 mV, ERR band -2.5 to 3.88 mV, so the band reaches 1.25 mV past T1. | Held in this circuit too: the captures close at the end of the SAE pulse, and a decision not resolved by then raises ERR. | fixed in the bench (it prints the edges); the model's p_n from those edges is not built yet: signoff/pending, mesial:model:err_edges (step 5) |
 
+### Case 1 in the circuit: what moved T2 (issue 6)
+
+Issue 6 read the sign-off run of commit 0740064 as: the latch inputs float while the input pair and the
+swap gates move, and the input pair's mismatch turns that common-mode motion into a random differential.
+The what-if runs below were made by `benches/diag/whatif.py` (commands in benches/diag/README.md) on the
+netlist that `signoff extract` gives for commit 2c7ea5f, under signoff's run header and .spiceinit, at
+ss, -40 C; "18 runs" is the nominal run and seeds 1 to 16 and 21, "30 runs" seeds 1 to 30.
+
+Swap deck (`benches/diag/swap.sp`, dV = 0, 18 runs): what the swap adds to the bitline differential that
+decision 2 sees (d2_mv - d0_mv).
+
+| variant | SWT after SAE falls | SAEI falls after SAE | added by the swap, sigma / largest |
+|---|---|---|---|
+| as built | 1.5 ns | 1.47 ns | 9.8 / 21.7 mV |
+| as built | 4 ns | 1.47 ns | 2.2 / 5.2 mV |
+| equaliser across INP, INN while both pairs are off (ideal gate) | 4 ns | 1.47 ns | 2.3 / 5.3 mV |
+| TAIL reset pfet | 1.5 ns | 1.48 ns | 7.7 / 16.3 mV |
+| TAIL reset and equaliser | 4 ns | 1.48 ns | 2.5 / 6.2 mV |
+| SAEB pull-up and SAEI pull-down 4 um (fast_saei) | 1.5 ns | 0.59 ns | 2.4 / 5.2 mV |
+
+Offset deck of commit 2c7ea5f (30 runs): the spread of T2 about -T1/keep, keep, and the samples whose
+ERR band does not hold dV = 0.
+
+| variant | sigma of T2 + T1/keep | keep | dV = 0 unflagged |
+|---|---|---|---|
+| as built | 15.7 mV | 0.844 | 7 of 30 |
+| fast_saei | 9.9 mV | 0.640 | 1 |
+| fast_saei, switches matched ideal 20 kOhm | 3.0 mV | 0.665 | 1 |
+| the same and the TAIL reset | 1.2 mV | 0.834 | 0 |
+| fast_saei, switches 0.42 / 2 / 4 um wide (L 0.35) | 19.9 / 6.4 / 6.4 mV | 0.667 / 0.613 / 0.558 | 9 / 1 / 2 |
+| fast_saei, switches 2 x 0.35 um, TAIL reset | 5.3 mV | 0.739 | 3 |
+| fast_saei, switches 3 x 0.5 um, TAIL reset | 5.8 mV | 0.695 | 3 |
+| fast_saei, switches open while SAE is high (latch inputs isolated, ideal gate drive) | 22.9 mV | 0.637 | 2 |
+
+What this shows:
+- The reading holds in its first half: INP and INN rise 0.3 to 0.45 V and part of their difference lands on
+  the bitlines. The cause is that the latch's reset runs into the swap. SAEI falls 1.47 ns after SAE at
+  ss, -40 C (a 1 um nfet pulls it down against the drains of the 28 um pfet), so TAIL climbs through the
+  input pair (0 to about 0.6 V) while G_STR is turning the straight pair off, and the input pair's channel
+  charge, mismatched, returns through half-open switches. A reset that ends before the swap (SWT 4 ns
+  after SAE, or SAEI falling in 0.59 ns) takes the swap's step from 9.8 to 2.2 to 2.4 mV sigma; an
+  equaliser during the floating interval then gains nothing.
+- What remains after that (T2 + T1/keep sigma 9.9 mV) is mostly the swap switches themselves. Decision 1
+  sees the bitlines through the straight pair, decision 2 through the crossed pair, and the latch's kick
+  (its input pair draws its channel charge through them: the 95 mV common-mode drop) leaves on INP and
+  INN a differential set by each pair's on-resistance mismatch. Matched ideal switches cut the spread to
+  3.0 mV, 1.2 mV with the TAIL reset; wider switches cut it until the swap's own channel-charge mismatch,
+  which grows with W, takes over (6.4 mV at 2 and 4 um). Isolating the latch inputs while SAE is high
+  makes it worse here (22.9 mV): the switches' channel charge then lands on C_in alone.
+- So no switch size brings the two decisions' offsets within the spread that 450 samples need: about
+  5 to 6 mV sigma (3.5 to 4 mV at the latch inputs, k near 0.7) remains. The flagged band has to hold
+  dV = 0 by a mechanism of its own.
+
+The cure (cells/csamp.spice from commit ef7a652 on): SAEI falls within 0.6 ns of SAE (SAEB pull-up and
+SAEI pull-down 4 um); a TAIL reset pfet; swap switches 3 x 0.5 um (at L = 0.35 um an off pfet_01v8_lvt
+leaks the bitline differential away within a few ns at fs and ff, 85 C: from 100 mV to 26 mV in 8 ns at
+fs, 85 C, against 74 mV at L = 0.5 um and 2 um wide); and hysteresis of the second decision (csamp_hys):
+while the straight pair is off, a MOS capacitor lifts the bitline on Q's losing side by about 10 mV, so
+that decision 2 leans towards agreeing with decision 1 whatever the column's offset, and a column whose
+two offsets differ by less than the lift flags dV = 0. This is not the deliberate systematic offset that
+case 1 rejects: its sign follows decision 1, so no random offset can cancel it. The lift is charge on the
+bitline itself; it leaves with the swap back on the same bitline. Rejected: the late-decision detector.
+Its band is the input at which the latch's resolve time meets a deadline, so it moves exponentially with
+any error of the deadline against the latch's regeneration: the resolve deck at 50, 20, 10 and 5 mV
+(fast_saei_sw3x0.5_tail_reset, nominal, the 15 points) gives 0.55 to 1.68 ns at 50 mV and 0.70 to
+2.43 ns at 5 mV, the step from 10 to 5 mV ranging from 0.04 ns (fs, 85 C) to 0.62 ns (ss, -40 C): one
+deadline 20% off at fs, 85 C (0.19 ns, against a regeneration time constant of 0.05 ns there) moves the
+band by a factor of about 40.
+
 Sources: the design review; the plan, sections 3, 5, 7, 8, 12 and 13.
