@@ -36,7 +36,7 @@ CORE = [
     # TAIL reset: while SAEI is low TAIL sits at VDDS, so the input pair has the same charge before
     # each decision; a TAIL left to creep up through the input pair carries the last decision's
     # channel charge across the swap (docs/review.md, second review, case 1).
-    ("XMTR", "TAIL", "SAEI", "VDDS", "VDDS", "rst"),
+    ("XMTR", "TAIL", "SAEI", "VDDS", "VDDS", "trst"),
     # Output buffers: DN = 1 when the latch decided INP > INN, DP = 1 for INP < INN. The LVT pull-up
     # takes its source from SAEI, which is high only while SAE is: idle, SAEI = DN = 0 and it has no
     # voltage across it, yet it turns on while the falling output is still near VDD.

@@ -124,7 +124,7 @@ proc csamp_core::draw {sizing} {
     set PP  [ms::i 0.84]   ;# bottom pin pitch
 
     # Device cells (no gate contacts, li stripes).
-    foreach {k group} {sw sw in in t tail nx nx px px rt rst bp obuf_p bn obuf_n} {
+    foreach {k group} {sw sw in in t tail nx nx px px rt rst tr trst bp obuf_p bn obuf_n} {
         set c($k) [ms::device $group $sizing]
     }
     load csamp_core
@@ -200,9 +200,9 @@ proc csamp_core::draw {sizing} {
     # the li 0.085, also licon 0.19 from ndiff) and 0.32 um from XMTR's pdiff.
     set yS2 [expr {$yIt + [ms::i 0.275]}]                ;# SAEI line over row I's gates
     # XMTR's own n-well (the gencell's) 0.34 um from XMT's ndiff
-    set wb [expr {[lindex [ms::geom $c(rt) d] 1] - [lindex [ms::geom $c(rt) w] 1]}]
+    set wb [expr {[lindex [ms::geom $c(tr) d] 1] - [lindex [ms::geom $c(tr) w] 1]}]
     set yTb [expr {max($yS2 + $PD, $yIt + $NS + max($NW, $wb))}]   ;# XMTR bottom
-    set yTt [expr {$yTb + $w(rt)}]
+    set yTt [expr {$yTb + $w(tr)}]
     set ySb [expr {$yTt + $DG}]                          ;# row S bottoms (one n-well with XMTR)
     set yP1 [expr {$ySb - $LC - $e(sw)}]                 ;# INP strap, beside XMTR
     set ySt [expr {$ySb + $w(sw)}]
@@ -233,7 +233,7 @@ proc csamp_core::draw {sizing} {
         ms::place XMSI$L $c(sw) [expr {$sg * $as4}] [ms::oy $c(sw) b $ySb] $si
     }
     ms::place XMT $c(t) 0 [ms::oy $c(t) b $yIb]
-    ms::place XMTR $c(rt) 0 [ms::oy $c(rt) b $yTb]
+    ms::place XMTR $c(tr) 0 [ms::oy $c(tr) b $yTb]
 
     # ---- latch gap (row N above, row P below): OUTN (left) on y1, OUTP (right) on y2 ----
     foreach sg {-1 1} L {L R} {
@@ -374,7 +374,7 @@ proc csamp_core::draw {sizing} {
     ms::hwire metal1 $ym [expr {-$aVS - [ms::i 0.16]}] [expr {-$xv + [ms::i 0.145]}] $M1
     ms::via1 -$aVS $ym h v
     # its n-well joins row S's
-    ms::rect nwell [expr {-$h(rt) - $NW}] [expr {$yTb - $NW}] [expr {$h(rt) + $NW}] $ySb
+    ms::rect nwell [expr {-$h(tr) - $NW}] [expr {$yTb - $NW}] [expr {$h(tr) + $NW}] $ySb
 
     # ---- row S: INP strap, bitline stacks, gate straps ----
     set yland [expr {($ySt + $ySb) / 2}]
