@@ -87,7 +87,7 @@ def test_offset_figures_at_half_the_tran_step(tmp_path):
     """One offset run (tt, 27 C, sample 1) again with half the first tran argument: T1 within the
     search's 0.5 mV resolution, keep within 1%."""
     run = SPEC / "offset" / "tt_temp_27_sample_1"
-    half = figures.log_values(rerun_with_step(run, "100p", "50p", 6, tmp_path), ["vos_mv", "keep"])
+    half = figures.log_values(rerun_with_step(run, "100p", "50p", 3, tmp_path), ["vos_mv", "keep"])
     full = figures.log_values(run / "run.log", ["vos_mv", "keep"])
     assert abs(half["vos_mv"] - full["vos_mv"]) <= 0.5, (full, half)
     assert abs(half["keep"] - full["keep"]) <= 0.01 * full["keep"], (full, half)
