@@ -48,10 +48,13 @@
 * reaches the end of its 500 mV search. The figures are printed before, for the designer.
 *
 * Timing, at every corner: SAE high for 4.0 ns from 0.4 ns; SWT rises 1.5 ns after SAE falls; the
-* second SAE pulse starts 2.5 ns later and ends at 12.42 ns. Q of decision 1 alone is read at
-* t_rd1 = 8.42 ns (4.0 ns after the first pulse ends), keep's differential at t_kp = 12.42 ns (the
+* second SAE pulse starts 3.5 ns later and ends at 13.42 ns. Q of decision 1 alone is read at
+* t_rd1 = 8.42 ns (4.0 ns after the first pulse ends), keep's differential at t_kp = 13.42 ns (the
 * end of the second pulse, before the ERR wait can add 85 C leakage), Q and ERR of the operation at
-* t_rd2 = 17.4 ns (4.98 ns after the second pulse ends). The capture latches, Q and ERR are
+* t_rd2 = 18.4 ns (4.98 ns after the second pulse ends). The 3.5 ns from SWT to the second pulse:
+* on the extracted layout at sf, -40 C the swap (G_STR through pfet_01v8, then G_SWP) and the
+* lift (KA and KB follow G_STR; Q, which sets their sign, carries 13 fF of wire) end about 3 ns
+* after SWT rises; with 2.5 ns, one sample in 30 took decision 2 before the crossed pair was on. The capture latches, Q and ERR are
 * restored by pfet_01v8, which at ss and sf, -40 C and 1.0 V conducts a few uA per um. On the
 * what-if netlist of issue 6 (the extracted csamp of 2c7ea5f with the issue 6 changes added by
 * hand), with two CS operations in one transient so that Q and ERR make both transitions, Q crossed
@@ -63,7 +66,7 @@
 * resolution and keep by under 1% (checked after each sign-off run, tests/after_signoff).
 
 .param cbl=30f
-.param t_rel=0.2n t_edge=20p t_sae1=0.4n t_hi=4.0n t_gap=1.5n t_lo=2.5n
+.param t_rel=0.2n t_edge=20p t_sae1=0.4n t_hi=4.0n t_gap=1.5n t_lo=3.5n
 .param t_swt={t_sae1+t_hi+t_gap} t_sae2={t_swt+t_lo}
 .param d_rd1=4.0n d_rd2=4.98n
 .csparam t_rd1={t_sae1+t_hi+t_edge+d_rd1}
