@@ -1,0 +1,150 @@
+* cs: the ERR sweep, |dV| = 0 to 100 mV in 2 mV steps for both data values, one CS operation a read
+* One run is one mismatch sample. One transient runs 103 CS operations back to back, each on freshly
+* set, floating 30 fF bitlines: a first one that brings the captures from the DC point to an operated
+* state (BL low by 100 mV; not counted), then reads k = 0 .. 101 with |dV| = 2 mV x floor(k / 2); even
+* k write data 1 (BL high by |dV|), odd k data 0 (BLB high), so each read follows one of the other data
+* value. An operation takes t_per (18.8 ns); within it:
+*   0 .. t_rel      PRE high: bench switches hold BL and BLB at their set values (the previous
+*                   operation's swap back and the removal of its hysteresis lift end in here)
+*   t_sae1          SAE pulse with SWT = 0, t_hi long (decision 1, captured in C1 = Q)
+*   + t_gap         SWT rises (after SAEI and the C1 enable have fallen)
+*   + t_lo          SAE pulse with SWT = 1, t_hi long (decision 2, captured in C2); ends at t_f2
+*   t_f2 + t_gap    SWT falls (after the C2 enable has fallen)
+*   t_f2 + t_q      Q and ERR sampled; the next operation starts (PRE rises)
+* The set values step half an operation away from the set interval, while the bench switches are open.
+* Timing, one for every corner, set by sf and ss at -40 C on the what-if csamp with the issue 6
+* changes (nominal and seeds 1..10, event times from waveforms):
+*   t_hi = 4.0 ns   the capture enables open 2.0 (ss) to 3.3 ns (sf) after SAE rises
+*   t_gap = 1.5 ns  the capture enables close 1.0 to 1.3 ns after SAE falls
+*   t_lo = 3.0 ns   the crossed switch pair's gate (G_SWP) falls through VDD / 2 up to 2.8 ns after SWT
+*   t_q = 5.8 ns    ERR within 10% of its rail up to 3.9 ns after SAE falls in a sequence (5.6 ns
+*                   from the DC point, hence the first operation); G_STR falls up to 3.6 ns after
+*                   SWT, and the hysteresis lift is gone 0.48 ns or more before PRE opens
+* t_pad (default 0) delays SWT's fall and the next operation, t_late (default 0) the sampling: the
+* settling checks (t_pad = 6 ns: nothing of the next operation nor SWT's fall precedes the sampling;
+* with t_late = 3 ns: sampled 3 ns later) gave the counts of the default timing.
+* Figures:
+*   wrong_without_err  reads whose Q differs from the data (Q = 1 reads BL high) while ERR is low
+*   err_at_100mv       reads at |dV| = 100 mV (both data) with ERR high
+*   points             reads sampled (102 when the transient reached every sampling time)
+*   dv_clear_mv        the smallest swept |dV| from which ERR is low at every larger swept |dV| for
+*                      both data values; 102 (one step past the sweep) when ERR is high at 100 mV
+*   midrail_reads      reads whose Q or ERR lies between 0.2 and 0.8 VDD at the sampling time. Such a
+*                      read is never clean: it counts in wrong_without_err, and as ERR high in
+*                      err_at_100mv and dv_clear_mv. A read not sampled also counts as ERR high.
+*   rail_margin_min_v  the smallest distance of a sampled Q or ERR from VDD / 2 (settling)
+* Logic levels are decided at VDD / 2 (VDD read from VDDS).
+* tran's first argument is 100 ps: the step bound, and the largest that holds the counts. 50 ps gave
+* the same counts at the 15 points and 10 samples of sf and ss, -40 C, and dv_clear_mv one step (2 mV)
+* apart, either way, at 8 of those 25 runs (25 ps agreed with 50 ps at 3 of them); 200 ps, 500 ps and
+* 1 ns gave misses and dv_clear_mv tens of mV off at sf and ss, -40 C (step errors on the floating
+* bitlines).
+
+.param cbl=30f dv_step=2m
+.param t_edge=20p t_rel=0.3n t_sae1=0.5n t_hi=4.0n t_gap=1.5n t_lo=3.0n t_q=5.8n
+.param t_pad=0 t_late=0
+.param t_swt={t_sae1+t_hi+t_gap} t_sae2={t_swt+t_lo} t_f2={t_sae2+t_hi}
+.param t_swf={t_f2+t_gap+t_pad} t_per={t_f2+t_q+t_pad} t_samp={t_f2+t_q+t_late}
+.csparam per_s={t_per} samp_s={t_samp} stop_s={102*t_per+t_samp+1e-10} step_mv={dv_step*1000}
+
+XDUT BL BLB SAE SWT Q ERR VDDS 0 csamp
+
+CBL BL 0 {cbl}
+CBLB BLB 0 {cbl}
+SBL BL BLSET PRE 0 swset
+SBLB BLB BLBSET PRE 0 swset
+.model swset sw vt=0.5 vh=0.1 ron=100 roff=1e15
+
+* Set values, from VDDS: read k = rd(time) is numbered half a period early, so the values step while
+* the bench switches are open. Even k lowers BLB (data 1), odd k lowers BL (data 0).
+.func rd(t) {floor(t/t_per + 0.5) - 1}
+.func odd(k) {k - 2*floor(k/2)}
+.func dvk(k) {k < 0 ? 0.1 : dv_step*floor(k/2)}
+BSETA BLSET VDDS V = -dvk(rd(time)) * odd(rd(time))
+BSETB BLBSET VDDS V = -dvk(rd(time)) * (1 - odd(rd(time)))
+
+VDDS VDDS 0 {vdd}
+* One period an operation, repeated (r=0). PRE starts high, so the DC point has set bitlines.
+VPRE PRE 0 PWL(0 {vdd} {t_rel} {vdd} {t_rel+t_edge} 0 {t_per-t_edge} 0 {t_per} {vdd}) r=0
+VSAE SAE 0 PWL(0 0 {t_sae1} 0 {t_sae1+t_edge} {vdd} {t_sae1+t_hi} {vdd} {t_sae1+t_hi+t_edge} 0
++ {t_sae2} 0 {t_sae2+t_edge} {vdd} {t_sae2+t_hi} {vdd} {t_sae2+t_hi+t_edge} 0 {t_per} 0) r=0
+VSWT SWT 0 PWL(0 0 {t_swt} 0 {t_swt+t_edge} {vdd} {t_swf} {vdd} {t_swf+t_edge} 0 {t_per} 0) r=0
+
+* KLU: the solver, not the accuracy; about 20% less CPU than the default sparse 1.3 here.
+.options klu
+
+.control
+save q err vdds
+tran 100p $&stop_s
+* VDD and the transient's last time leave the plot as shell variables.
+let vdv = v(vdds)[0]
+set vds = $&vdv
+let tlv = time[length(time) - 1]
+set tls = $&tlv
+* Q and ERR of every read at its sampling time, on a plot whose scale is the sampling times.
+set tp = $curplot
+setplot new
+let vd = $vds
+let tlast = $tls
+let tsamp = (vector(102) + 1) * per_s + samp_s
+setscale tsamp
+let qs = interpolate({$tp}.v(q)) / vd
+let es = interpolate({$tp}.v(err)) / vd
+* errhi: ERR high or the read not clean, by read.
+let errhi = vector(102) * 0
+let points = 0
+let wrong_without_err = 0
+let midrail_reads = 0
+let rail_margin_min_v = vd
+let k = 0
+while k < 102
+  if tsamp[k] le tlast
+    let points = points + 1
+    let data = 1 - (k - 2 * floor(k / 2))
+    let qhi = 0
+    if qs[k] > 0.5
+      let qhi = 1
+    end
+    let ehi = 0
+    if es[k] > 0.5
+      let ehi = 1
+    end
+    let m = abs(qs[k] - 0.5)
+    if abs(es[k] - 0.5) < m
+      let m = abs(es[k] - 0.5)
+    end
+    if m * vd < rail_margin_min_v
+      let rail_margin_min_v = m * vd
+    end
+    if m < 0.3
+      let midrail_reads = midrail_reads + 1
+      let ehi = 1
+      let wrong_without_err = wrong_without_err + 1
+    else
+      if qhi ne data
+        if ehi < 0.5
+          let wrong_without_err = wrong_without_err + 1
+        end
+      end
+    end
+    let errhi[k] = ehi
+  else
+    * Not sampled (the transient stopped early): not clean either.
+    let errhi[k] = 1
+  end
+  let k = k + 1
+end
+let err_at_100mv = errhi[100] + errhi[101]
+* dv_clear: down from 100 mV while both reads of a step have ERR low.
+let dv_clear_mv = 51 * step_mv
+let j = 50
+while j ge 0
+  if errhi[2 * j] + errhi[2 * j + 1] > 0.5
+    break
+  end
+  let dv_clear_mv = j * step_mv
+  let j = j - 1
+end
+print wrong_without_err err_at_100mv points dv_clear_mv midrail_reads rail_margin_min_v
+.endc
+.end
