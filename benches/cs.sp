@@ -3,7 +3,7 @@
 * set, floating 30 fF bitlines: a first one that brings the captures from the DC point to an operated
 * state (BL low by 100 mV; not counted), then reads k = 0 .. 101 with |dV| = 2 mV x floor(k / 2); even
 * k write data 1 (BL high by |dV|), odd k data 0 (BLB high), so each read follows one of the other data
-* value. An operation takes t_per (18.8 ns); within it:
+* value. An operation takes t_per (19.3 ns); within it:
 *   0 .. t_rel      PRE high: bench switches hold BL and BLB at their set values (the previous
 *                   operation's swap back and the removal of its hysteresis lift end in here)
 *   t_sae1          SAE pulse with SWT = 0, t_hi long (decision 1, captured in C1 = Q)
@@ -16,7 +16,8 @@
 * changes (nominal and seeds 1..10, event times from waveforms):
 *   t_hi = 4.0 ns   the capture enables open 2.0 (ss) to 3.3 ns (sf) after SAE rises
 *   t_gap = 1.5 ns  the capture enables close 1.0 to 1.3 ns after SAE falls
-*   t_lo = 3.0 ns   the crossed switch pair's gate (G_SWP) falls through VDD / 2 up to 2.8 ns after SWT
+*   t_lo = 3.5 ns   the crossed switch pair's gate (G_SWP) falls through VDD / 2 up to 2.8 ns after SWT;
+*                   on the extracted layout the hysteresis lift (Q over 13 fF) needs the rest (see offset.sp)
 *   t_q = 5.8 ns    ERR within 10% of its rail up to 3.9 ns after SAE falls in a sequence (5.6 ns
 *                   from the DC point, hence the first operation); G_STR falls up to 3.6 ns after
 *                   SWT, and the hysteresis lift is gone 0.48 ns or more before PRE opens
