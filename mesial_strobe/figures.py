@@ -116,3 +116,34 @@ def keep_by_charge_sharing(c_bl_ff, c_in_ff_value):
     if c_bl_ff <= 0 or c_in_ff_value < 0 or c_in_ff_value >= c_bl_ff:
         raise ValueError("need 0 <= C_in < C_BL")
     return (c_bl_ff - c_in_ff_value) / (c_bl_ff + c_in_ff_value)
+
+
+def dv_clear_from_band(err_lo_mv, err_hi_mv, step_mv=2.0, top_mv=100.0):
+    """The cs bench's dv_clear_mv predicted from one sample's ERR band (offset bench): the smallest
+    swept |dV| (0, step, ..., top) from which ERR is low at every larger swept |dV| for both data
+    values, ERR being high for dV in [err_lo, err_hi]; top + step when ERR is high at top."""
+    for name, value in (("err_lo_mv", err_lo_mv), ("err_hi_mv", err_hi_mv), ("step_mv", step_mv), ("top_mv", top_mv)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} = {value!r} is not a finite number")
+    if err_lo_mv > err_hi_mv or step_mv <= 0 or top_mv < 0:
+        raise ValueError(f"need err_lo <= err_hi, step > 0, top >= 0 (got {err_lo_mv}, {err_hi_mv}, {step_mv}, {top_mv})")
+    grid = np.arange(0.0, top_mv + step_mv / 2, step_mv)
+    flagged = [(err_lo_mv <= x <= err_hi_mv) or (err_lo_mv <= -x <= err_hi_mv) for x in grid]
+    clear = top_mv + step_mv
+    for x, hit in zip(grid[::-1], flagged[::-1]):
+        if hit:
+            break
+        clear = x
+    return float(clear)
+
+
+def far_edge_mv(t1_mv, err_lo_mv, err_hi_mv):
+    """How far past dV = 0 the ERR band reaches on the side away from T1: err_hi for T1 <= 0, -err_lo
+    for T1 > 0. Decision 1 is right beyond T1, so the band must hold 0 from the other side; a negative
+    value is a band that misses 0 there (one data value read wrong with ERR low at small dV)."""
+    for name, value in (("t1_mv", t1_mv), ("err_lo_mv", err_lo_mv), ("err_hi_mv", err_hi_mv)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} = {value!r} is not a finite number")
+    if err_lo_mv > err_hi_mv:
+        raise ValueError(f"err_lo_mv {err_lo_mv} lies above err_hi_mv {err_hi_mv}")
+    return float(err_hi_mv if t1_mv <= 0 else -err_lo_mv)

@@ -97,3 +97,52 @@ def test_keep_by_charge_sharing_by_hand():
     assert figures.keep_by_charge_sharing(30.0, 4.0) == pytest.approx(26 / 34)
     with pytest.raises(ValueError):
         figures.keep_by_charge_sharing(30.0, 30.0)
+
+
+def test_dv_clear_from_a_band_that_holds_zero():
+    # ERR high from -7.5 to +11.2 mV: the first grid point past both edges is 12 mV
+    assert figures.dv_clear_from_band(-7.5, 11.2) == 12.0
+    assert figures.dv_clear_from_band(-11.2, 7.5) == 12.0
+
+
+def test_dv_clear_just_past_and_on_an_edge():
+    assert figures.dv_clear_from_band(-3.0, 9.9) == 10.0
+    assert figures.dv_clear_from_band(-3.0, 10.0) == 12.0      # ERR high at 10 mV itself
+
+
+def test_dv_clear_of_a_band_on_one_side_of_zero():
+    # ERR high from 4 to 9 mV only: reads at 0 and 2 mV are clean, then flagged, clean from 10 mV
+    assert figures.dv_clear_from_band(4.0, 9.0) == 10.0
+    assert figures.dv_clear_from_band(-9.0, -4.0) == 10.0
+
+
+def test_dv_clear_past_the_sweep():
+    assert figures.dv_clear_from_band(-20.0, 100.0) == 102.0
+    assert figures.dv_clear_from_band(-20.0, 99.9) == 100.0
+
+
+def test_dv_clear_refuses_a_garbled_band():
+    with pytest.raises(ValueError):
+        figures.dv_clear_from_band(5.0, -5.0)
+    with pytest.raises(ValueError):
+        figures.dv_clear_from_band(float("nan"), 5.0)
+    with pytest.raises(ValueError):
+        figures.dv_clear_from_band("-3", 5.0)
+
+
+def test_far_edge_on_each_side_of_t1():
+    assert figures.far_edge_mv(-3.0, -3.5, 14.0) == 14.0
+    assert figures.far_edge_mv(3.0, -14.0, 3.5) == 14.0
+    assert figures.far_edge_mv(0.0, -2.0, 9.0) == 9.0
+
+
+def test_far_edge_of_a_band_that_misses_zero_is_negative():
+    assert figures.far_edge_mv(-6.0, -20.0, -1.0) == -1.0
+    assert figures.far_edge_mv(6.0, 1.0, 20.0) == -1.0
+
+
+def test_far_edge_refuses_a_garbled_band():
+    with pytest.raises(ValueError):
+        figures.far_edge_mv(1.0, 5.0, -5.0)
+    with pytest.raises(ValueError):
+        figures.far_edge_mv(float("inf"), -1.0, 1.0)

@@ -20,7 +20,7 @@ LOW, HIGH = 0.9, 1.8
 
 
 def energy_run(temp=27.0):
-    """The one run folder of the energy bench at tt and TEMP (signoff names it tt_temp_27.0)."""
+    """The one run folder of the energy bench at tt and TEMP (tt_temp_27 in a sign-off run, tt_temp_27.0 from signoff sim)."""
     folder = SPEC / "energy"
     found = [run for run in folder.glob("tt_temp_*") if run.is_dir()
              and re.fullmatch(r"tt_temp_(-?\d+(?:\.\d+)?)", run.name)

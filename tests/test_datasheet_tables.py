@@ -1,0 +1,56 @@
+"""docs/datasheet_tables.py on a made-up run folder: known figures give known table cells, and a
+missing run or line stops it."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("datasheet_tables", ROOT / "docs" / "datasheet_tables.py")
+tables = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tables)
+
+
+def make_run(tmp_path, t1_values, lo=-8.0, hi=12.0):
+    for n, t1 in enumerate(t1_values, start=1):
+        d = tmp_path / "spec" / "offset" / f"tt_temp_27_sample_{n}"
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(f"vos_mv = {t1}\nt2_mv = 9\nkeep = 0.5\nhys_mv = 10\nerr_lo_mv = {lo}\nerr_hi_mv = {hi}\n")
+        d = tmp_path / "spec" / "cs" / f"tt_temp_27_sample_{n}"
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(f"wrong_without_err = 0\nerr_at_100mv = 0\npoints = 102\ndv_clear_mv = {20 + n % 3 * 2}\n")
+
+
+def test_offset_row_statistics(tmp_path):
+    make_run(tmp_path, [-2.0, 2.0] * 15)
+    cells = [c.strip() for c in tables.offset_row(tmp_path / "spec", "tt", 27).split("|")[1:-1]]
+    # mean 0, sigma of +-2 over 30 values = 2 * sqrt(30 / 29)
+    assert cells[1] == "0.00" and cells[2] == "2.03" and cells[3] == "6.1"
+    assert cells[4] == "4.1"       # T2 + T1/keep - lift/keep: 9 +- 4 - 20, sigma 4 * sqrt(30 / 29)
+    assert cells[5] == "0.500" and cells[6] == "10.0"
+    assert cells[7] == "8.0"       # far edge: err_hi for T1 <= 0, -err_lo for T1 > 0; least is 8
+    assert cells[8] == "0"
+
+
+def test_a_band_that_misses_zero_is_counted(tmp_path):
+    make_run(tmp_path, [-2.0] * 30, lo=1.0, hi=12.0)
+    assert tables.offset_row(tmp_path / "spec", "tt", 27).rstrip(" |").endswith("30")
+
+
+def test_cs_row_takes_worst_and_median(tmp_path):
+    make_run(tmp_path, [0.0] * 30)
+    cells = [c.strip() for c in tables.cs_row(tmp_path / "spec", "tt", 27).split("|")[1:-1]]
+    assert cells[1:] == ["0", "0", "102", "24", "22"]
+
+
+def test_a_missing_run_stops_it(tmp_path):
+    make_run(tmp_path, [0.0] * 29)
+    assert tables.main([str(tmp_path)]) == 2
+
+
+def test_a_garbled_line_stops_it(tmp_path):
+    make_run(tmp_path, [0.0] * 30)
+    (tmp_path / "spec" / "offset" / "tt_temp_27_sample_3" / "run.log").write_text("vos_mv = x\n")
+    with pytest.raises(ValueError):
+        tables.offset_row(tmp_path / "spec", "tt", 27)

@@ -12,11 +12,10 @@ tool picks the t that minimises D. The planned commands are `cell` (bitcell
 Monte Carlo and read-current fit), `size` (csamp sizing), `der` (the model)
 and `layout` (sacol and slice16).
 
-This issue builds the first block, `csamp` (swap switches, StrongARM latch,
-capture latches, ERR), and the skeleton. The main job's command,
-`mesial-strobe der`, comes with a later issue: until then there is no
-`mesial-strobe` command, and `signoff/pending` lists `mesial:cli:der` and the
-other commands (`cell`, `size`, `layout`).
+Built so far: the first block, `csamp` (swap switches, StrongARM latch, capture latches, ERR, and
+the hysteresis of the second decision), with its benches and the skeleton. The commands come with
+later issues: until then there is no `mesial-strobe` command, and `signoff/pending` lists
+`mesial:cli:der` and the other commands (`cell`, `size`, `layout`).
 
 ## What it needs
 
@@ -63,12 +62,12 @@ when `$PDK_ROOT` is unset or holds no `sky130A`.
 | path | holds |
 |---|---|
 | `README.md`, `pyproject.toml`, `Makefile`, `.ci/run`, `.gitignore` | this file, the Python package, the build, CI |
-| `mesial_strobe/` | the tool: `units.py` (SPICE suffixes), `kit.py` (`$PDK_ROOT`, device limits, A_VT), `netlist.py` (the csamp netlist from its sizing JSON), `figures.py` (reads the benches' figures back for the cross-checks) |
+| `mesial_strobe/` | the tool: `units.py` (SPICE suffixes), `kit.py` (`$PDK_ROOT`, device limits, A_VT), `netlist.py` (the csamp netlist from its sizing JSON), `figures.py` (reads the benches' figures back for the cross-checks), `energy.py` (the hand sum of C VDD^2 over the nodes that toggle in a CS read, from an extracted netlist) |
 | `cells/` | SPICE netlists (schematics) and `csamp.sizing.json`, the one source of csamp's sizes |
-| `layout/magic/` | Magic Tcl: `csamp_core.tcl` (swap switches, latch, output buffers), `csamp_logic.tcl` (input buffers, swap control, captures, ERR), `csamp.tcl` (the top cell; what `make gds` runs), `lib.tcl` (shared procs) |
-| `benches/` | ngspice decks of the rows (`offset.sp`, `resolve.sp`) |
+| `layout/magic/` | Magic Tcl: `csamp_core.tcl` (swap switches, latch, TAIL reset, output buffers), `csamp_logic.tcl` (input buffers, swap control, captures, ERR), `csamp_hys.tcl` (the hysteresis cell), `csamp.tcl` (the top cell; what `make gds` runs), `lib.tcl` (shared procs) |
+| `benches/` | ngspice decks of the rows: `offset.sp` (T1, T2, ERR band, keep, lift), `resolve.sp`, `cs.sp` (the ERR sweep), `energy.sp`; `diag/` (what-if runs behind docs/review.md, not part of the sign-off) |
 | `signoff/` | `sacol.toml`, `sacol.limits.toml` (locked copy), `pending` |
-| `tests/` | pytest: the generator (`test_netlist.py`), the benches on a stub comparator (`test_benches.py`, `fixtures/`), the figure readers (`test_figures.py`), `units.py`; `tests/faults/*.patch` (planted faults); `tests/after_signoff/` (cross-checks on signoff's results) |
+| `tests/` | pytest: the generator (`test_netlist.py`), the layout sources (`test_layout_sources.py`), the benches on stub comparators (`test_benches.py`, `test_cs_bench.py`, `fixtures/`), the figure readers (`test_figures.py`), the hand sum (`test_energy.py`), `units.py`; `tests/faults/*.patch` (planted faults); `tests/after_signoff/` (cross-checks on signoff's results) |
 | `docs/` | `review.md` (the review table), `datasheet.md` (figures) |
 | `build/` | made by make and `.ci/run` (venv, GDS, signoff output); never committed |
 
