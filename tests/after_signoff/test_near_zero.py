@@ -9,8 +9,8 @@ from mesial_strobe import figures
 from test_crosschecks import SAMPLES, SPEC
 
 POINTS = [f"{corner}_temp_{temp}" for corner in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 85)]
-# Half the lift that csamp_hys is sized for (about 10 mV at the bitlines): a column whose band reaches
-# less far than this past 0 holds dV = 0 by less than the lift's own spread over the corners.
+# A third of the lift that csamp_hys is sized for (about 15 mV at the bitlines): a column whose band
+# reaches less far than this past 0 holds dV = 0 by less than the lift's own spread over the corners.
 FAR_MARGIN_MV = 5.0
 
 
