@@ -47,7 +47,7 @@ GATE_SHARE = 0.75
 # Field name -> the names a flat extraction gives the net (Magic prefixes a net inside an instance
 # with the instance's name, xlogic_..., xcore_...; a net that joins instances keeps its top-level
 # name). The hysteresis nets are xhys_... in an extraction of the layout and hqb ... in the what-if
-# netlists that add csamp_hys by hand.
+# netlists of issue 6, which add csamp_hys's devices to the extraction of commit 2c7ea5f as edited lines.
 NAMES = {
     "SAE": ("sae",), "SWT": ("swt",),
     "SAEB": ("xlogic_saeb",), "SAEI": ("saei",), "SAEW": ("xlogic_saew",),

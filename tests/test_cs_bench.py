@@ -1,5 +1,5 @@
 """The cs bench (benches/cs.sp, the ERR sweep) on ideal stub comparators with known trip points, so
-that its counts, dv_clear_mv and mid-rail rule can be checked against counts made by hand.
+that its counts, dv_clear_mv and mid-rail rule can be checked against counts worked out in each test's docstring.
 
 The stubs (tests/fixtures/stub_comparator.sp, stub_levels.sp) do not swap: decision 1 (SWT = 0) is
 [dV > T1], decision 2 (SWT = 1) is [dV > T2], with dV = BL - BLB; Q = decision 1 and ERR is high when

@@ -19,7 +19,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/combined"
+PDK = os.environ.get("PDK_ROOT", "") + "/sky130A/libs.tech/combined"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 LINE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -144,6 +144,8 @@ def main():
     p.add_argument("--expr", action="append", default=[],
                    help="NAME=EXPR over a run's figures, e.g. 'spread=t2_mv + vos_mv / keep' or 'held=err_lo_mv < 0 < err_hi_mv'")
     a = p.parse_args()
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("whatif: PDK_ROOT is not set (the folder that holds sky130A)")
     netlist = VARIANTS[a.variant](Path(a.netlist).read_text())
     deck = Path(a.deck).read_text().replace("DV", a.dv).replace("TGAP", a.gap)
     for item in a.sub:
