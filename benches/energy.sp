@@ -25,8 +25,9 @@
 *                    when the window holds the whole read
 *   i_quiet_na i_quiet_d0_na i_quiet_same_d1_na i_quiet_same_d0_na   I_quiet of runs 0, 1, 2, 3
 *   reads_wrong      measured reads with Q not the data or ERR high (0 expected at 30 mV)
-* Timing as benches/offset.sp (SAE high 4.0 ns, SWT 1.5 ns after SAE falls, second pulse 2.5 ns
-* later); SWT falls 1.5 ns after the second pulse and the window ends 4.0 ns later: at tt csamp has
+* Timing as benches/offset.sp but for the swap (SAE high 4.0 ns, SWT 1.5 ns after SAE falls, second
+* pulse 2.5 ns later: at tt the swap ends within 1 ns, where the offset and cs benches give 3.5 ns for
+* sf, -40 C); SWT falls 1.5 ns after the second pulse and the window ends 4.0 ns later: at tt csamp has
 * settled within it (e_tail_fj shows what the window leaves out).
 * Integration is ngspice's trapezoidal default; the charge is integ(i(vdds)), the trapezoid sum over
 * the time points, which is the charge of the trapezoidal companion models. These ring on the
