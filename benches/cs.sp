@@ -39,8 +39,12 @@
 * the same counts at the 15 points and 10 samples of sf and ss, -40 C, and dv_clear_mv one step (2 mV)
 * apart, either way, at 8 of those 25 runs (25 ps agreed with 50 ps at 3 of them); 200 ps, 500 ps and
 * 1 ns gave misses and dv_clear_mv tens of mV off at sf and ss, -40 C (step errors on the floating
-* bitlines).
+* bitlines). Those runs were at ngspice's default reltol of 1e-3; the bench now sets 1e-4, as the
+* offset bench does (whose T1 moved by up to 3 mV at 1e-3): on the extracted csamp of issue 6 at tt,
+* 27 C and ss, -40 C, sample 1, dv_clear_mv read 40 and 36 mV at 1e-3 and 38 and 34 mV at 1e-4 (38
+* again at 1e-4 and 50 ps, tt), with the same counts, in 37 to 59 s of CPU against 37 to 40 s.
 
+.option reltol=1e-4
 .param cbl=30f dv_step=2m
 .param t_edge=20p t_rel=0.3n t_sae1=0.5n t_hi=4.0n t_gap=1.5n t_lo=3.5n t_q=5.8n
 .param t_pad=0 t_late=0

@@ -2,7 +2,7 @@
 * Each run makes two whole CS reads on floating 30 fF bitlines: a first read, which leaves both capture
 * latches, Q and ERR in a defined state (a DC operating point can leave a bistable latch at its
 * metastable point, whose crowbar current would then read as idle current), then the measured read.
-* A read: bitlines set by bench switches (one at VDD, the other dv = 30 mV below) from a supply of
+* A read: bitlines set by bench switches (one at VDD, the other dv = 100 mV below) from a supply of
 * their own, VBLS, not VDDS, then left floating; SAE pulse with SWT = 0 (decision 1); SAE low; SWT
 * rises (swap); SAE pulse (decision 2); SAE low; SWT falls (swap back). Q and ERR are unloaded.
 * Data (1: BL high, 0: BLB high) of the first and the measured read in runs 0 to 3:
@@ -24,7 +24,10 @@
 *   e_tail_fj        run 0, from the end of the window to the quiet interval, idle removed: near 0
 *                    when the window holds the whole read
 *   i_quiet_na i_quiet_d0_na i_quiet_same_d1_na i_quiet_same_d0_na   I_quiet of runs 0, 1, 2, 3
-*   reads_wrong      measured reads with Q not the data or ERR high (0 expected at 30 mV)
+*   reads_wrong      measured reads with Q not the data or ERR high (0 expected: 100 mV is where the
+*                    err_clear row wants ERR low at every sample). At 30 mV, the dv of this bench
+*                    before csamp_hys lifted the ERR band, two of the four reads at tt, 27 and 85 C
+*                    ended with ERR high and read as flagged reads, not clean ones.
 * Timing as benches/offset.sp but for the swap (SAE high 4.0 ns, SWT 1.5 ns after SAE falls, second
 * pulse 2.5 ns later: at tt the swap ends within 1 ns, where the offset and cs benches give 3.5 ns for
 * sf, -40 C); SWT falls 1.5 ns after the second pulse and the window ends 4.0 ns later: at tt csamp has
@@ -37,7 +40,7 @@
 * 50 ps; at 25 ps e_read_fj moved by 0.1% (tt, 27 C, on the extracted csamp of commit 2c7ea5f and on
 * its what-if copy with the changes of issue 6).
 
-.param cbl=30f dv=30m
+.param cbl=30f dv=100m
 .param t_rel=0.2n t_edge=20p t_sae1=0.4n t_hi=4.0n t_gap=1.5n t_lo=2.5n
 .param t_swt={t_sae1+t_hi+t_gap} t_sae2={t_swt+t_lo} t_swb={t_sae2+t_hi+t_gap}
 * The measured read starts t_read after the first; its bitlines are set from t_read - 1 ns.
@@ -145,7 +148,7 @@ repeat 4
   let egi = vs * (qw - qg - ii * (tw - tg)) * 1e15
   let eread = eab + ebc + ecd + ede + eef + efg
   let ina = ii * 1e9
-  * A wrong read: Q not the measured data, or ERR high (30 mV is outside any ERR band).
+  * A wrong read: Q not the measured data, or ERR high.
   let qd = (1 + dm) / 2
   if abs(qv / vs - qd) > 0.5
     let wrong = wrong + 1

@@ -62,9 +62,13 @@
 * points nominal; ss and sf, -40 C, samples 1 to 5, worst at sf, -40 C). This bench with both reads
 * 4 ns later gave the same figures at all 15 points (nominal) and at ss and sf, -40 C (samples 1
 * to 5).
-* tran's first argument is 100 ps (the step bound): half of it moves T1 by less than the 0.5 mV
-* resolution and keep by under 1% (checked after each sign-off run, tests/after_signoff).
+* Accuracy: reltol = 1e-4 and tran's first argument (the step bound) 100 ps. At ngspice's default
+* reltol of 1e-3, T1 of tt, 27 C, sample 1 on the extracted csamp of issue 6 read 4.75, 2.75 and
+* 1.75 mV at 100, 50 and 25 ps; at 1e-4 and 100 ps it read 1.75 mV, as at the default and 10 ps,
+* in 12.3 s of CPU against 10.4 s. Half the step moves T1 by less than the 0.5 mV resolution and keep
+* by under 1% (checked after each sign-off run, tests/after_signoff).
 
+.option reltol=1e-4
 .param cbl=30f
 .param t_rel=0.2n t_edge=20p t_sae1=0.4n t_hi=4.0n t_gap=1.5n t_lo=3.5n
 .param t_swt={t_sae1+t_hi+t_gap} t_sae2={t_swt+t_lo}

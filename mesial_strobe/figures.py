@@ -23,10 +23,12 @@ COX_FF_UM2 = 3.9 * 8.854e-3 / 4.148e-3
 # kit's cj and cjsw at zero bias are about 1.4 fF/um^2 and 0.1 fF/um, and fall by a third at 1 V.
 CJ_FF_UM2 = 0.9
 CJSW_FF_UM = 0.07
-# Share of W * L * Cox that the input pair shows while the latch is reset (gate near VDD, source
-# floating about a threshold below): between the plan's 2.6 and 4.8 fF for 0.75 um^2 (0.42 and 0.77
-# of 6.2 fF), the middle taken.
-GATE_SHARE = 0.6
+# Shares of W * L * Cox at the bias of a swap edge, from the kit's models at tt, 27 C (printed by
+# benches/diag/gate_share.sp): the input pair's gate with TAIL reset to VDDS (gate, drain and source
+# at 1.0 V: off, overlaps and depletion charge only), and the channel of a swap switch that is on
+# (pfet_01v8_lvt, gate at 0, channel at 1.0 V).
+GATE_SHARE = 0.134
+CHANNEL_SHARE = 0.909
 
 
 def log_values(path, names):
@@ -111,11 +113,30 @@ def c_in_ff(netlist_text, node, cell="csamp"):
     return wiring + gate + junction
 
 
-def keep_by_charge_sharing(c_bl_ff, c_in_ff_value):
-    """k = (C_BL - C_in) / (C_BL + C_in): the differential kept across one swap edge."""
-    if c_bl_ff <= 0 or c_in_ff_value < 0 or c_in_ff_value >= c_bl_ff:
-        raise ValueError("need 0 <= C_in < C_BL")
-    return (c_bl_ff - c_in_ff_value) / (c_bl_ff + c_in_ff_value)
+def switch_channel_ff(netlist_text, node, cell="csamp"):
+    """Channel capacitance of one swap switch on a latch input node, in fF: W*L*Cox*CHANNEL_SHARE,
+    the mean over the devices whose drain or source is the node (one of them is on at a time)."""
+    areas = []
+    for words in subckt_lines(netlist_text, cell):
+        if not (words[0].lower().startswith("x") and len(words) > 5) or node not in (words[1], words[3]):
+            continue
+        params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+        try:
+            areas.append(float(params["w"]) * float(params["l"]))
+        except (KeyError, ValueError):
+            raise ValueError(f"device {words[0]} on {node} has no readable w and l") from None
+    if not areas:
+        raise ValueError(f"no device has its drain or source on {node}")
+    return sum(areas) / len(areas) * COX_FF_UM2 * CHANNEL_SHARE
+
+
+def keep_by_charge_sharing(c_bl_ff, c_in_ff_value, c_ch_ff=0.0):
+    """k = (C_BL - C_in) / (C_BL + C_in + C_ch): the differential kept across one swap edge. C_in moves
+    from one bitline to the other; the opening switch's channel charge (C_ch per volt) splits half to
+    each side and the closing one takes C_ch from the joined node, so C_ch adds to the sum only."""
+    if c_bl_ff <= 0 or c_in_ff_value < 0 or c_ch_ff < 0 or c_in_ff_value >= c_bl_ff:
+        raise ValueError("need 0 <= C_in < C_BL and C_ch >= 0")
+    return (c_bl_ff - c_in_ff_value) / (c_bl_ff + c_in_ff_value + c_ch_ff)
 
 
 def dv_clear_from_band(err_lo_mv, err_hi_mv, step_mv=2.0, top_mv=100.0):

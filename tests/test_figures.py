@@ -73,8 +73,8 @@ def test_cox_by_hand():
 
 
 def test_c_in_by_hand_in_ff():
-    # gate 2 um * 0.5 um * 8.32 fF/um^2 * 0.6, junction 0.29 * 0.9 + 2.58 * 0.07, wiring 1.5 fF
-    assert figures.c_in_ff(NETLIST, "xcore_inp") == pytest.approx(4.99 + 0.442 + 1.5, abs=0.01)
+    # gate 2 um * 0.5 um * 8.32 fF/um^2 * 0.134, junction 0.29 * 0.9 + 2.58 * 0.07, wiring 1.5 fF
+    assert figures.c_in_ff(NETLIST, "xcore_inp") == pytest.approx(1.115 + 0.442 + 1.5, abs=0.01)
 
 
 def test_c_in_adds_wiring_gate_and_junction_by_hand():
@@ -93,10 +93,30 @@ def test_c_in_refuses_a_node_that_nothing_touches_and_a_garbled_capacitor():
 
 
 def test_keep_by_charge_sharing_by_hand():
-    # the plan, section 3: k = 0.76 for C_in = 4 fF on 30 fF
+    # the plan, section 3: k = 0.76 for C_in = 4 fF on 30 fF; with 10 fF of switch channel 26 / 44
     assert figures.keep_by_charge_sharing(30.0, 4.0) == pytest.approx(26 / 34)
+    assert figures.keep_by_charge_sharing(30.0, 4.0, 10.0) == pytest.approx(26 / 44)
     with pytest.raises(ValueError):
         figures.keep_by_charge_sharing(30.0, 30.0)
+    with pytest.raises(ValueError):
+        figures.keep_by_charge_sharing(30.0, 4.0, -1.0)
+
+
+def test_switch_channel_by_hand_in_ff():
+    # X1, the one device with xcore_inp on its drain: 1 um * 0.35 um * 8.32 fF/um^2 * 0.909
+    assert figures.switch_channel_ff(NETLIST, "xcore_inp") == pytest.approx(0.35 * 8.32 * 0.909, abs=0.01)
+
+
+def test_switch_channel_is_the_mean_of_the_switches_on_the_node():
+    two = NETLIST.replace("Cw1 ", "X9 BLB g_swp xcore_inp VDDS sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35\nCw1 ")
+    assert figures.switch_channel_ff(two, "xcore_inp") == pytest.approx(2 * 0.35 * 8.32 * 0.909, abs=0.01)
+
+
+def test_switch_channel_refuses_a_node_without_a_switch_and_a_garbled_size():
+    with pytest.raises(ValueError, match="drain or source"):
+        figures.switch_channel_ff(NETLIST, "xcore_inn")
+    with pytest.raises(ValueError, match="no readable w and l"):
+        figures.switch_channel_ff(NETLIST.replace("w=1 l=0.35", "w=1x l=0.35"), "xcore_inp")
 
 
 def test_dv_clear_from_a_band_that_holds_zero():

@@ -41,14 +41,21 @@ def test_offset_sigma_against_the_input_pair_pelgrom_estimate():
 
 
 def test_keep_against_charge_sharing_with_c_in_from_the_extracted_netlist():
-    """keep (after a whole CS operation) against k = (C_BL - C_in) / (C_BL + C_in) of one swap edge,
-    C_in the mean of INP and INN in the extracted netlist, within 0.8 to 1.25."""
+    """keep (after a whole CS operation) against k = (C_BL - C_in) / (C_BL + C_in + C_ch) of one swap
+    edge, C_in the mean of INP and INN and C_ch one swap switch's channel, both from the extracted
+    netlist, within 0.8 to 1.25. C_BL is the bench's 30 fF; the bitlines' own wiring, junctions and
+    csamp_hys capacitors (a few fF) are left out, which puts the hand k low by about 5%.
+    At tt, 27 C in the run of docs/datasheet.md: keep 0.60, hand k 0.53 (ratio 1.14); without C_ch
+    0.70 (0.86); with the input pair's gate counted as before the TAIL reset of issue 6 (share 0.6)
+    0.36 (1.68, outside). keep halved (0.57), or C_in or C_ch doubled (1.62, 1.42), falls outside;
+    C_in or C_ch halved (0.97, 1.00) does not."""
     netlist = (RUN / "netlists" / "csamp.spice").read_text()
     c_in = (figures.c_in_ff(netlist, "xcore_inp") + figures.c_in_ff(netlist, "xcore_inn")) / 2
-    k_hand = figures.keep_by_charge_sharing(C_BL_FF, c_in)
+    c_ch = (figures.switch_channel_ff(netlist, "xcore_inp") + figures.switch_channel_ff(netlist, "xcore_inn")) / 2
+    k_hand = figures.keep_by_charge_sharing(C_BL_FF, c_in, c_ch)
     keeps = [run["keep"] for run in offset_samples()]
     keep = sum(keeps) / len(keeps)
-    assert 0.8 <= keep / k_hand <= 1.25, f"keep = {keep:.3f}, hand k = {k_hand:.3f} (C_in = {c_in:.2f} fF)"
+    assert 0.8 <= keep / k_hand <= 1.25, f"keep = {keep:.3f}, hand k = {k_hand:.3f} (C_in = {c_in:.2f} fF, C_ch = {c_ch:.2f} fF)"
 
 
 def resolve_run():

@@ -5,9 +5,9 @@ line fails.
 Bound: bench / hand within 0.9 to 1.8. The hand sum counts C VDD^2 for each rising edge and leaves
 out currents that only add (short-circuit current through gates in mid-swing, the capture latches'
 nfet writes fighting their pfet keepers, the latch's crowbar while it regenerates, the bitline kick),
-so the bench reads above it: 1.40 and 1.24 for the data-change and same-data reads on the what-if
-netlist of issue 6 (the extracted csamp of commit 2c7ea5f with the changes of issue 6 written in as device lines),
-1.42 and 1.23 on the extracted csamp of commit 2c7ea5f, at tt, 27 C. Half of either (0.62 to 0.71)
+so the bench reads above it, at dv = 100 mV, tt, 27 C: 1.39 and 1.25 for the data-change and
+same-data reads on the extracted csamp of commit 37853ba (the layout of issue 6),
+1.40 and 1.23 on the extracted csamp of commit 2c7ea5f. Half of either (0.62 to 0.70)
 or twice (2.5 to 2.9) falls outside, so a factor of 2 in the bench or in the hand sum fails."""
 
 import re

@@ -13,17 +13,17 @@ passed in the sign-off run of 2026-12-20 that docs/datasheet.md reports.
 | O3 | The switch rule (R_on * C_in under 10% of a step with under 5 mV injection) could not be met by a pfet_01v8_lvt at L = 0.35 um. | Not yet. Step 4: `size` sizes the switches to settle the differential to 1% within the sequence's window and keeps the differential injection under 2 mV. Step 2: the `cs` bench runs the break-before-make swap. | not yet |
 | O4 | Study check (b) compared the model with itself: r = 4 steps against a real rest of about 1 ns moved t_opt by 3 to 4 steps. | Not yet. Step 5: `der` prints r in ns and says when r is shorter than the measured rest. Step 8: check (b) runs the real loop on the slice at t_opt +- 3 with the measured r, k and g. | not yet |
 | O5 | SAE and SWT driven by bench sources charge about 25 fF of gates per read (30 to 50 fJ) that never flows through VDDS, so the energy row misses it. | Covered by the netlist `cells/csamp.spice`: SAE and SWT enter through inverters on VDDS inside csamp (the SAE and SWT ports drive one gate pair each). The energy row that reads it: step 2. | covered (netlist); energy row not yet |
-| L1 | Near dV = 0 the two decisions carry slightly different offsets; a sample whose two offsets straddle 0 reads wrong with ERR low (about 1.7% per sample and point). | Not yet. Step 2: the near-zero ERR design (late-decision detector or a systematic offset) and the err_miss row on the `cs` bench. The offset bench of step 1 already measures both trip points. | not yet |
+| L1 | Near dV = 0 the two decisions carry slightly different offsets; a sample whose two offsets straddle 0 reads wrong with ERR low (about 1.7% per sample and point). | Covered by the err_miss row on `benches/cs.sp` (15 points x 30 samples, every sample; the sign-off run of docs/datasheet.md) and `tests/after_signoff/test_near_zero.py` (dV = 0 inside every offset sample's ERR band, its far edge at least 5 mV past 0). The design: the latch's reset ends before the swap, a TAIL reset, 3 x 0.5 um switches, and the hysteresis of the second decision (csamp_hys); see the second review, case 1, below. | covered |
 | L3 | The tail_min fault may not be caught: a 0.42 um tail may still resolve within 1.5 ns, nf > 1 hides the minimum, and a latch that never crosses voids the run. | Covered by the `[[fault]] tail_min` entry of the sign-off configuration (the tail at W = 0.42 um, nf = 1, m = 1; must fail spec:resolve) and `benches/resolve.sp`, which prints its 10 ns window when the latch has not crossed. Caught by the figure: 2.551 ns against 1.5 ns at ss, -40 C. Resolve time of the minimum tail recorded by `size`: step 4. | covered |
-| L4 | swt_low taken literally ties a driven port to VSS; the bench source fights the short and the run is void. | Not yet. Step 2: the swt_low fault cuts the internal switch-control net from the SWT buffer and ties it to VSS, schematic and layout; the port stays on its buffer. | not yet |
+| L4 | swt_low taken literally ties a driven port to VSS; the bench source fights the short and the run is void. | Covered by the `[[fault]] swt_low` entry: `tests/faults/swt_low.patch` takes the input of the break-before-make NAND BM2 off SWTI and ties it to VSS in `mesial_strobe/netlist.py` and in `layout/magic/csamp_logic.tcl`, so the crossed pair never closes while the SWT port stays on its buffer; it must fail spec:err_clear_ss_m40, and the sign-off run caught it by that row's figure. | covered |
 | L5, B3 | The study's 320 words shared 16 latches per slice sample (about 20 independent draws), and sigma_os from 30 samples (+-13%) moves DER at 5% by a factor of 3. | Not yet. Step 8: one word per slice sample, bootstrap over samples, model inputs from 500 offset samples at each set. | not yet |
 | L (minor) | The timing include and the packaged fits could go stale; the klayout.db fallback's raw XOR differs by Magic's derived layers. | Not yet. Steps 3 to 5: regeneration tests of the packaged fits; step 7: of `benches/timing_ss_m40.inc`; step 6: XOR on drawn layers and `signoff extract` on the fallback's GDS. | not yet |
 | L (added) | At the tool's t the correction loop may never run in the pattern benches, so nothing exercises extended reads. | Not yet. Step 7: the project row `loop` (t = 2 steps, at least 16 extended reads, no read error). | not yet |
-| B1 | swt_low aimed at the locked err_clear row re-runs 450 `cs` runs on a fault's share of the cores: 86 to 191 min. | Not yet. Step 2: the project row `err_clear_ss_m40` (one run) as the fault's target; the locked row stays judged in full in the main pass. | not yet |
+| B1 | swt_low aimed at the locked err_clear row re-runs 450 `cs` runs on a fault's share of the cores: 86 to 191 min. | Covered by the project row `err_clear_ss_m40` in `signoff/sacol.toml` (one cs run at ss, -40 C, nominal), the target of swt_low; the locked err_clear row is judged in full in the main pass. | covered |
 | B2 | Nothing was budgeted for a 2-core machine (about 150 min or more). | Not yet. Step 7, when the slice benches complete the run: the full `signoff run` timed against 400 core-minutes. From step 1 on, `.ci/run` prints the core count and the wall time of each run. | not yet |
 | B4 | The study did not fit a session or an issue, and any source change made it stale. | Not yet. Step 8: one issue per set, counts appended per sample, a hash over only what the counts depend on. | not yet |
 | B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV: met, worst 44.1 mV at fs, 85 C, so the hand sizing leaves 2% margin, not the 1.41 x sigma that the fix asks for. Sizing with 1.41 x sigma by `size`: step 4. | covered (row met); margin not yet (step 4) |
-| B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches of this step, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`), `benches/resolve.sp` (`t_resolve_ns`, `q_bl_high_v`, `q_blb_high_v`); signoff accepted the offset row's samples as differing. The `cs` bench's `dv_clear_mv`: step 2. | covered |
+| B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`, `hys_mv`, the ERR edges), `benches/resolve.sp` (`t_resolve_ns`, `q_bl_high_v`, `q_blb_high_v`), `benches/cs.sp` (`dv_clear_mv`, `rail_margin_min_v`); signoff accepted the offset and cs rows' samples as differing in the sign-off run of docs/datasheet.md. | covered |
 | B (minor) | March C- on slice16 takes about 30 min, at signoff's default time-out. | Not yet. Step 7: `minutes = 45` on the slice benches. | not yet |
 
 ## Second review of the plan
@@ -33,7 +33,7 @@ simulation that shows it.
 
 | case | finding | what was run | result | status |
 |---|---|---|---|---|
-| 1 | The plan's second cure for the near-zero miss, a deliberate systematic offset, leaves columns whose own random offset cancels it: their two decisions then straddle dV = 0, and 30 draws can miss them, so err_miss may pass while the fault ships. | The offset bench's ERR edges (err_lo_mv, err_hi_mv) of every sample, in the sign-off run: a sample whose band does not hold dV = 0 reads one data value wrong with ERR low at 0 mV. | Held: 71 of 450 samples (1 to 10 per point) leave dV = 0 unflagged, with no systematic offset added; T2 scatters about -T1/k by more than T2 - T1 alone suggests. | not built yet: the near-zero ERR design (a late-decision detector whose band covers T2 - T1 at all 15 points; no deliberate offset) comes with step 2; the rule is in signoff/pending (sacol:spec:err_miss), and tests/after_signoff/test_near_zero.py stands as a listed miss |
+| 1 | The plan's second cure for the near-zero miss, a deliberate systematic offset, leaves columns whose own random offset cancels it: their two decisions then straddle dV = 0, and 30 draws can miss them, so err_miss may pass while the fault ships. | The offset bench's ERR edges (err_lo_mv, err_hi_mv) of every sample, in the sign-off run: a sample whose band does not hold dV = 0 reads one data value wrong with ERR low at 0 mV. | Held: 71 of 450 samples (1 to 10 per point) leave dV = 0 unflagged, with no systematic offset added; T2 scatters about -T1/k by more than T2 - T1 alone suggests. | built: the near-zero ERR design of issue 6 (section below) meets err_miss at 15 points x 30 samples in the sign-off run of docs/datasheet.md, and tests/after_signoff/test_near_zero.py passes there; no deliberate offset is used |
 | 2 | The model flags a bit only between T1 and T2, while the late-decision detector also flags decisions that resolve too late; a model DER of 5% can be 13% in the circuit. | The offset bench now also finds, for each sample, the dV on each side beyond which ERR stays low (err_lo_mv, err_hi_mv). One nominal run, `signoff sim signoff/sacol.toml offset --corner ss --at temp=-40 --samples 0` (extracted): T1 = -1.25 mV, T2 = 3.63 mV, ERR band -2.5 to 3.88 mV, so the band reaches 1.25 mV past T1. | Held in this circuit too: the captures close at the end of the SAE pulse, and a decision not resolved by then raises ERR. | fixed in the bench (it prints the edges); the model's p_n from those edges is not built yet: signoff/pending, mesial:model:err_edges (step 5) |
 
 ### Case 1 in the circuit: what moved T2 (issue 6)
@@ -93,7 +93,7 @@ The cure (cells/csamp.spice from commit ef7a652 on): SAEI falls within 0.6 ns of
 SAEI pull-down 4 um); a TAIL reset pfet; swap switches 3 x 0.5 um (at L = 0.35 um an off pfet_01v8_lvt
 leaks the bitline differential away within a few ns at fs and ff, 85 C: from 100 mV to 26 mV in 8 ns at
 fs, 85 C, against 74 mV at L = 0.5 um and 2 um wide); and hysteresis of the second decision (csamp_hys):
-while the straight pair is off, a MOS capacitor lifts the bitline on Q's losing side by about 10 mV, so
+while the straight pair is off, a MOS capacitor lifts the bitline on Q's losing side by about 15 mV, so
 that decision 2 leans towards agreeing with decision 1 whatever the column's offset, and a column whose
 two offsets differ by less than the lift flags dV = 0. This is not the deliberate systematic offset that
 case 1 rejects: its sign follows decision 1, so no random offset can cancel it. The lift is charge on the
@@ -104,5 +104,23 @@ any error of the deadline against the latch's regeneration: the resolve deck at 
 2.43 ns at 5 mV, the step from 10 to 5 mV ranging from 0.04 ns (fs, 85 C) to 0.62 ns (ss, -40 C): one
 deadline 20% off at fs, 85 C (0.19 ns, against a regeneration time constant of 0.05 ns there) moves the
 band by a factor of about 40.
+
+What the extracted layout and the sign-off runs changed after that:
+- Q now also runs about 60 um to csamp_hys (13 fF of wire, 1.1 fF before): at sf, -40 C its 0.42 um
+  pull-down left one sample's decision 1 unread at the offset bench's read time, and the lift came late.
+  The Q buffer's nfet is 1.26 um (group q_n), and the benches give 3.5 ns from SWT to the second SAE
+  pulse (2.5 ns before): the swap through the pfet_01v8-driven G_STR and the lift end about 3 ns after
+  SWT there.
+- The what-if netlist's offset (|mean| + 3 sigma up to 48.7 mV at sf, 85 C in 30 samples) sent the
+  input pair to 3 x 0.5 um: 29.3 to 38.8 mV at the 15 points on the extracted layout.
+- The first full sign-off run (capacitors 0.42 um wide, a lift of about 10 mV) met every ERR row but
+  err_miss: one sample of 450 (ff, -40 C, sample 7) read dV = 0 wrong with ERR low in the cs sweep,
+  while the offset bench put 0 inside its band. That sample's decision 1 is slow and not monotonic near
+  its trip point (T1 = +0.25 mV: after a read at +-100 mV it read 1 at -6 mV, 0 from -4 to 0 mV, taking
+  up to 1.8 ns), and its decision 2 leaned to DN by more than the lift; the offset bench, whose probes
+  each start from the previous probe's end state, happened to read 0 as flagged. Capacitors of 0.5 um
+  already cleared that sample; they are 0.63 um (a lift of about 15 mV, hys_mv 12.8 to 16.6 mV in the
+  sign-off run), which moved the worst dv_clear_mv of the three worst 85 C samples from 58-66 to
+  68-74 mV.
 
 Sources: the design review; the plan, sections 3, 5, 7, 8, 12 and 13.
