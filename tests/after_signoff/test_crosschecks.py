@@ -9,8 +9,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 from mesial_strobe import figures, kit
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,15 +23,15 @@ def offset_samples(point="tt_temp_27"):
     return figures.sample_values(SPEC / "offset", point, ["vos_mv", "keep"], SAMPLES)
 
 
-@pytest.mark.xfail(reason="listed miss: with the 3 um input pair of issue 6 the other latch devices set much of sigma(T1) "
-                   "(ratio 1.80 at tt, 27 C in the sign-off run of docs/datasheet.md); the repair, a second estimate "
-                   "with every latch device referred to the input, is the energy, speed and idle-current issue's",
-                   strict=False)
 def test_offset_sigma_against_the_input_pair_pelgrom_estimate():
     """sigma(T1) over the 30 samples at tt, 27 C against sqrt(2) A_VT / sqrt(W L) of the input pair.
     The pair alone sets the floor and the other devices add in quadrature; a 30-sample sigma lies
     within 0.74 to 1.26 of the true one (95%). So 0.7 to 1.7 holds for a latch whose input pair
-    dominates, as this one is sized to, and a factor of 2 either way falls outside."""
+    dominates. The sign-off run of docs/datasheet.md gave 9.43 mV against 6.30 mV (ratio 1.50): the
+    other latch devices add much. Twice the sigma (3.0) falls outside; half of it (0.75) does not,
+    which the energy, speed and idle-current issue repairs with an estimate that refers every latch
+    device to the input. At ngspice's default reltol the offset bench read 1.80 (the step-dependent
+    drift of T1 added to its spread) and this case stood as a listed miss."""
     pair = SIZING["devices"]["in"]
     estimate = figures.pelgrom_pair_sigma_mv(kit.AVT_MV_UM[pair["model"]], pair["w_um"] * pair["nf"] * pair["m"], pair["l_um"])
     measured = figures.sigma([run["vos_mv"] for run in offset_samples()])

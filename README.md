@@ -65,15 +65,17 @@ when `$PDK_ROOT` is unset or holds no `sky130A`.
 | `mesial_strobe/` | the tool: `units.py` (SPICE suffixes), `kit.py` (`$PDK_ROOT`, device limits, A_VT), `netlist.py` (the csamp netlist from its sizing JSON), `figures.py` (reads the benches' figures back for the cross-checks), `energy.py` (the hand sum of C VDD^2 over the nodes that toggle in a CS read, from an extracted netlist) |
 | `cells/` | SPICE netlists (schematics) and `csamp.sizing.json`, the one source of csamp's sizes |
 | `layout/magic/` | Magic Tcl: `csamp_core.tcl` (swap switches, latch, TAIL reset, output buffers), `csamp_logic.tcl` (input buffers, swap control, captures, ERR), `csamp_hys.tcl` (the hysteresis cell), `csamp.tcl` (the top cell; what `make gds` runs), `lib.tcl` (shared procs) |
-| `benches/` | ngspice decks of the rows: `offset.sp` (T1, T2, ERR band, keep, lift), `resolve.sp`, `cs.sp` (the ERR sweep), `energy.sp`; `diag/` (what-if runs behind docs/review.md, not part of the sign-off) |
+| `benches/` | ngspice decks of the rows: `offset.sp` (T1, T2, ERR band, keep, lift), `resolve.sp`, `cs.sp` (the ERR sweep), `energy.sp`; `diag/` (what-if runs behind docs/review.md and the gate shares of the keep estimate; not part of the sign-off) |
 | `signoff/` | `sacol.toml`, `sacol.limits.toml` (locked copy), `pending` |
-| `tests/` | pytest: the generator (`test_netlist.py`), the layout sources (`test_layout_sources.py`), the benches on stub comparators (`test_benches.py`, `test_cs_bench.py`, `fixtures/`), the figure readers (`test_figures.py`), the hand sum (`test_energy.py`), `units.py`; `tests/faults/*.patch` (planted faults); `tests/after_signoff/` (cross-checks on signoff's results) |
+| `tests/` | pytest: the generator (`test_netlist.py`), the layout sources (`test_layout_sources.py`), the benches on stub comparators (`test_benches.py`, `test_cs_bench.py`, `fixtures/`), the figure readers (`test_figures.py`), the hand sum (`test_energy.py`), the gate shares against their deck (`test_gate_share.py`), `units.py`; `tests/faults/*.patch` (planted faults); `tests/after_signoff/` (cross-checks on signoff's results) |
 | `docs/` | `review.md` (the review table), `datasheet.md` (figures) |
 | `build/` | made by make and `.ci/run` (venv, GDS, signoff output); never committed |
 
 ## Sign-off status
 
-`signoff run signoff/sacol.toml` ends `SIGNOFF OPEN`: csamp is DRC-, LVS- and PEX-clean, its
-offset and resolve rows are met on the extracted layout at every point they name, both planted faults
-are caught, and everything not built or not met yet stands in `signoff/pending`. Figures, with the
+`signoff run signoff/sacol.toml` ends `SIGNOFF OPEN`: csamp is DRC-, LVS- and PEX-clean; its
+offset, resolve and ERR rows (err_miss, err_clear, err_sweep_points and the project's
+err_clear_ss_m40) are met on the extracted layout at every point they name; the three planted faults
+(tail_min, bl_blb_short, swt_low) are caught; the energy row is measured and not met; everything not
+built or not met yet stands in `signoff/pending`, which `make test` prints last. Figures, with the
 run that made them: `docs/datasheet.md`. The review table: `docs/review.md`.

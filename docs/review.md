@@ -4,7 +4,7 @@ One row for each finding of the design review, by its id. "Covers it" names
 the test, the netlist, the bench or the `signoff run` row that answers the
 finding in this project; a finding not answered yet names the step of the
 plan, section 13, that will answer it. "Covered" means the named test or run
-passed in the sign-off run of 2026-12-20 that docs/datasheet.md reports.
+passed in the sign-off run of 2026-12-21 that docs/datasheet.md reports.
 
 | id | finding | what covers it in this project | status |
 |---|---|---|---|
@@ -22,7 +22,7 @@ passed in the sign-off run of 2026-12-20 that docs/datasheet.md reports.
 | B1 | swt_low aimed at the locked err_clear row re-runs 450 `cs` runs on a fault's share of the cores: 86 to 191 min. | Covered by the project row `err_clear_ss_m40` in `signoff/sacol.toml` (one cs run at ss, -40 C, nominal), the target of swt_low; the locked err_clear row is judged in full in the main pass. | covered |
 | B2 | Nothing was budgeted for a 2-core machine (about 150 min or more). | Not yet. Step 7, when the slice benches complete the run: the full `signoff run` timed against 400 core-minutes. From step 1 on, `.ci/run` prints the core count and the wall time of each run. | not yet |
 | B4 | The study did not fit a session or an issue, and any source change made it stale. | Not yet. Step 8: one issue per set, counts appended per sample, a hash over only what the counts depend on. | not yet |
-| B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV: met, worst 44.1 mV at fs, 85 C, so the hand sizing leaves 2% margin, not the 1.41 x sigma that the fix asks for. Sizing with 1.41 x sigma by `size`: step 4. | covered (row met); margin not yet (step 4) |
+| B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV: met, worst 34.6 mV at fs, 85 C with the 3 x 0.5 um input pair of issue 6 (44.1 mV with the 2 x 0.5 um pair of issue 2), a 23% margin that was set by hand, not the 1.41 x sigma that the fix asks for. Sizing with 1.41 x sigma by `size`: step 4. | covered (row met); margin not yet (step 4) |
 | B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`, `hys_mv`, the ERR edges), `benches/resolve.sp` (`t_resolve_ns`, `q_bl_high_v`, `q_blb_high_v`), `benches/cs.sp` (`dv_clear_mv`, `rail_margin_min_v`); signoff accepted the offset and cs rows' samples as differing in the sign-off run of docs/datasheet.md. | covered |
 | B (minor) | March C- on slice16 takes about 30 min, at signoff's default time-out. | Not yet. Step 7: `minutes = 45` on the slice benches. | not yet |
 
@@ -112,15 +112,43 @@ What the extracted layout and the sign-off runs changed after that:
   pulse (2.5 ns before): the swap through the pfet_01v8-driven G_STR and the lift end about 3 ns after
   SWT there.
 - The what-if netlist's offset (|mean| + 3 sigma up to 48.7 mV at sf, 85 C in 30 samples) sent the
-  input pair to 3 x 0.5 um: 29.3 to 38.8 mV at the 15 points on the extracted layout.
+  input pair to 3 x 0.5 um: 27.5 to 34.6 mV at the 15 points on the extracted layout (the sign-off run
+  of docs/datasheet.md; 29.3 to 38.8 mV at ngspice's default reltol, see below).
 - The first full sign-off run (capacitors 0.42 um wide, a lift of about 10 mV) met every ERR row but
   err_miss: one sample of 450 (ff, -40 C, sample 7) read dV = 0 wrong with ERR low in the cs sweep,
   while the offset bench put 0 inside its band. That sample's decision 1 is slow and not monotonic near
   its trip point (T1 = +0.25 mV: after a read at +-100 mV it read 1 at -6 mV, 0 from -4 to 0 mV, taking
   up to 1.8 ns), and its decision 2 leaned to DN by more than the lift; the offset bench, whose probes
   each start from the previous probe's end state, happened to read 0 as flagged. Capacitors of 0.5 um
-  already cleared that sample; they are 0.63 um (a lift of about 15 mV, hys_mv 12.8 to 16.6 mV in the
-  sign-off run), which moved the worst dv_clear_mv of the three worst 85 C samples from 58-66 to
+  already cleared that sample; they are 0.63 um (a lift of about 15 mV: hys_mv 12.8 to 16.5 mV as point means
+  in the sign-off run of docs/datasheet.md), which moved the worst dv_clear_mv of the three worst 85 C samples from 58-66 to
   68-74 mV.
+- The CI run of that design (commit 37853ba) failed three after-sign-off checks, none of them a row:
+  T1 of tt, 27 C, sample 1 moved from 4.75 to 2.75 mV at half the tran step (ngspice's default reltol
+  of 1e-3 lets the latch's decision drift with the step; at 1e-4 T1 reads 1.75 mV at 100 ps as at
+  10 ps, so the offset and cs benches now set 1e-4); keep read 0.60 against a hand 0.46 that still
+  counted the input pair as conducting, which the TAIL reset ends (benches/diag/gate_share.sp: 0.13 of
+  W L Cox, not 0.6; with the swap switches' channel charge, 11 fF, the hand k is 0.53); and the energy
+  bench's 30 mV read fell inside the lifted ERR band at tt, 27 and 85 C (two of four reads ended with
+  ERR high), so it reads at 100 mV, where the err_clear row wants ERR low at every sample.
+
+Energy of one CS read (benches/energy.sp at dv = 100 mV, tt, nominal, the largest of its four reads),
+before the cure (the extracted csamp of commit 2c7ea5f) and after it (the extraction of commit 37853ba,
+whose layout the sign-off run of docs/datasheet.md also extracts), each run under signoff's header and
+.spiceinit on the netlist named:
+
+| temp | before, fJ | after, fJ | change |
+|---|---|---|---|
+| -40 C | 647 | 737 | +14% |
+| 27 C | 723 | 820 | +13% |
+| 85 C | 794 | 899 | +13% |
+
+The cure costs about 100 fJ a read. By part, on the what-if netlist at tt, 27 C (dv = 30 mV): the
+faster SAEI 20 fJ, the TAIL reset 17 fJ, the larger switches 21 fJ, csamp_hys 7 fJ (65 fJ together);
+the other 30 to 35 fJ came between the what-if netlist and the extracted layout (the 3 x 0.5 um input
+pair, the Q buffer, csamp_hys's 0.63 um capacitors and their wire), not measured one by one. The variants without those parts left
+samples unflagged at dV = 0 (tables above), so none was kept; the energy row stays in signoff/pending
+for the energy, speed and idle-current issue, which also carries the resolve time (1.407 ns before,
+about 1.45 ns after, against 1.5 ns).
 
 Sources: the design review; the plan, sections 3, 5, 7, 8, 12 and 13.

@@ -1,9 +1,12 @@
-# benches/diag: what-if runs behind the second review's case 1
+# benches/diag: what-if runs behind the second review's case 1, and the keep estimate's shares
 
 Not part of the sign-off. `whatif.py` runs one deck on a flat csamp netlist changed by a named variant,
 at one corner, temperature and list of mismatch seeds, under signoff's run header and .spiceinit
 (ngbehavior=hsa; seed 0 is the nominal run), and prints each figure's mean, sigma and range.
 `swap.sp` prints the bitline differential before decision 1, when SWT rises and just before decision 2.
+`gate_share.sp` prints, from the kit's models at tt, 27 C, the shares of W L Cox that the hand estimate
+of keep uses (mesial_strobe/figures.py): the input pair's gate with TAIL reset to VDDS (0.134) and an
+on swap switch's channel (0.909). Run: `ngspice -b benches/diag/gate_share.sp` with PDK_ROOT set.
 The variants edit the extraction of commit 2c7ea5f by net name:
 
 | variant | change |
