@@ -81,6 +81,15 @@ def subckt_lines(netlist_text, name):
     return [line.split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
 
 
+def device_size(words, node):
+    """W and L in um and the name=value parameters of one device line (d g s b model params) on NODE."""
+    params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+    try:
+        return float(params["w"]), float(params["l"]), params
+    except (KeyError, ValueError):
+        raise ValueError(f"device {words[0]} on {node} has no readable w and l") from None
+
+
 def c_in_ff(netlist_text, node, cell="csamp"):
     """Capacitance on a latch input node of an extracted netlist, in fF: the wiring capacitors that
     touch it, W*L*Cox*GATE_SHARE of each gate on it, and the junctions (ad, pd or as, ps) on it."""
@@ -95,14 +104,11 @@ def c_in_ff(netlist_text, node, cell="csamp"):
                 raise ValueError(f"capacitor {words[0]} = {words[3]} is not a number") from None
             seen = True
         elif name.startswith("x") and len(words) > 5:
-            pins, params = words[1:5], dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+            pins = words[1:5]
             if node not in pins:
                 continue
             seen = True
-            try:
-                w, l = float(params["w"]), float(params["l"])
-            except (KeyError, ValueError):
-                raise ValueError(f"device {words[0]} on {node} has no readable w and l") from None
+            w, l, params = device_size(words, node)
             if pins[1] == node:
                 gate += w * l * COX_FF_UM2 * GATE_SHARE
             for side, (area, edge) in ((0, ("ad", "pd")), (2, ("as", "ps"))):
@@ -120,11 +126,8 @@ def switch_channel_ff(netlist_text, node, cell="csamp"):
     for words in subckt_lines(netlist_text, cell):
         if not (words[0].lower().startswith("x") and len(words) > 5) or node not in (words[1], words[3]):
             continue
-        params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
-        try:
-            areas.append(float(params["w"]) * float(params["l"]))
-        except (KeyError, ValueError):
-            raise ValueError(f"device {words[0]} on {node} has no readable w and l") from None
+        w, l, _ = device_size(words, node)
+        areas.append(w * l)
     if not areas:
         raise ValueError(f"no device has its drain or source on {node}")
     return sum(areas) / len(areas) * COX_FF_UM2 * CHANNEL_SHARE

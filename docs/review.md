@@ -118,11 +118,12 @@ What the extracted layout and the sign-off runs changed after that:
   err_miss: one sample of 450 (ff, -40 C, sample 7) read dV = 0 wrong with ERR low in the cs sweep,
   while the offset bench put 0 inside its band. That sample's decision 1 is slow and not monotonic near
   its trip point (T1 = +0.25 mV: after a read at +-100 mV it read 1 at -6 mV, 0 from -4 to 0 mV, taking
-  up to 1.8 ns), and its decision 2 leaned to DN by more than the lift; the offset bench, whose probes
-  each start from the previous probe's end state, happened to read 0 as flagged. Capacitors of 0.5 um
-  already cleared that sample; they are 0.63 um (a lift of about 15 mV: hys_mv 12.8 to 16.5 mV as point means
-  in the sign-off run of docs/datasheet.md), which moved the worst dv_clear_mv of the three worst 85 C samples from 58-66 to
-  68-74 mV.
+  up to 1.8 ns), and its decision 2 leaned to DN by more than the lift. The two benches start decision 1
+  from different states (the cs sweep from the previous read's end, the offset bench from a DC operating
+  point for each probe), which may be why the offset bench read 0 as flagged there; that was not run
+  down further. Capacitors of 0.5 um already cleared that sample; they are 0.63 um (a lift of about 15 mV:
+  hys_mv 12.8 to 16.5 mV as point means in the sign-off run of docs/datasheet.md, where the worst
+  dv_clear_mv is 74 mV, fs, 85 C, sample 6).
 - The CI run of that design (commit 37853ba) failed three after-sign-off checks, none of them a row:
   T1 of tt, 27 C, sample 1 moved from 4.75 to 2.75 mV at half the tran step (ngspice's default reltol
   of 1e-3 lets the latch's decision drift with the step; at 1e-4 T1 reads 1.75 mV at 100 ps as at
@@ -146,8 +147,8 @@ whose layout the sign-off run of docs/datasheet.md also extracts), each run unde
 The cure costs about 100 fJ a read. By part, on the what-if netlist at tt, 27 C (dv = 30 mV): the
 faster SAEI 20 fJ, the TAIL reset 17 fJ, the larger switches 21 fJ, csamp_hys 7 fJ (65 fJ together);
 the other 30 to 35 fJ came between the what-if netlist and the extracted layout (the 3 x 0.5 um input
-pair, the Q buffer, csamp_hys's 0.63 um capacitors and their wire), not measured one by one. The variants without those parts left
-samples unflagged at dV = 0 (tables above), so none was kept; the energy row stays in signoff/pending
+pair, the Q buffer, csamp_hys's 0.63 um capacitors and their wire), not measured one by one. The
+variants without those parts left samples unflagged at dV = 0 (tables above), so none was kept; the energy row stays in signoff/pending
 for the energy, speed and idle-current issue, which also carries the resolve time (1.407 ns before,
 about 1.45 ns after, against 1.5 ns).
 
