@@ -1,5 +1,7 @@
 """The cs bench (benches/cs.sp, the ERR sweep) on ideal stub comparators with known trip points, so
-that its counts, dv_clear_mv and mid-rail rule can be checked against counts worked out in each test's docstring.
+that its counts, dv_clear_mv and mid-rail rule can be checked against counts worked out in each test's
+docstring, in both of its orders (flip = 0 and 1). The bench's own load devices on Q and ERR take the
+kit's tt models.
 
 The stubs (tests/fixtures/stub_comparator.sp, stub_levels.sp) do not swap: decision 1 (SWT = 0) is
 [dV > T1], decision 2 (SWT = 1) is [dV > T2], with dV = BL - BLB; Q = decision 1 and ERR is high when
@@ -13,6 +15,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from mesial_strobe import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -45,12 +49,13 @@ def read_figures(stdout, names=FIGURES):
 
 def run_cs(tmp_path, stub="stub_comparator.sp", deck_params=None, **params):
     """Run benches/cs.sp on a stub at VDD = 1.0 V, with the deck's own .param values in deck_params
-    replaced; return its figures (read_figures)."""
+    replaced (flip among them); return its figures (read_figures)."""
     deck = (ROOT / "benches" / "cs.sp").read_text().split("\n", 1)[1]
     for key, value in (deck_params or {}).items():
         deck, count = re.subn(rf"(?m)^(\.param .*\b{key}=)\S+", rf"\g<1>{value}", deck)
         assert count == 1, f"{key} is not a .param of the deck"
-    header = ["* cs on a stub comparator", ".param vdd=1.0",
+    # the kit's tt models, for the bench's own load devices on Q and ERR
+    header = ["* cs on a stub comparator", kit.model_header("tt", 27, 1, mismatch=False).rstrip(), ".param vdd=1.0",
               ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
     (tmp_path / "run.sp").write_text("\n".join(header) + "\n" + (FIXTURES / stub).read_text() + deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
@@ -169,6 +174,43 @@ def test_the_settling_knobs_move_no_count_on_the_stub(tmp_path):
     test_trip_points_on_one_side_of_zero_give_misses: 7 misses, 26 mV, 102 reads."""
     got = run_cs(tmp_path, deck_params={"t_pad": "4n", "t_late": "3n"}, T1=0.013, T2=0.025, **STUB)
     assert (got["wrong_without_err"], got["dv_clear_mv"], got["points"]) == (7, 26, 102)
+
+
+FLIP = {"flip": "1"}
+
+
+def test_flip_reads_the_sweep_as_before_with_its_100mv_reads_between(tmp_path):
+    """flip = 1 puts a 100 mV read of the other data value before each of the 102 reads. On the stub,
+    which has no memory, the sweep's reads give the counts of flip = 0 ((13, 25 mV): 7 misses, 26 mV,
+    see test_trip_points_on_one_side_of_zero_give_misses); the 100 mV reads are clean, and points
+    counts the sweep's reads alone."""
+    got = run_cs(tmp_path, deck_params=FLIP, T1=0.013, T2=0.025, **STUB)
+    assert (got["wrong_without_err"], got["dv_clear_mv"], got["points"]) == (7, 26, 102)
+    assert got["err_at_100mv"] == 0
+    assert got["midrail_reads"] == 0
+
+
+@pytest.mark.parametrize("t1, t2, misses", [(0.105, 0.110, 102), (0.001, 0.003, 1)])
+def test_flip_counts_the_100mv_reads_between_the_sweeps_reads(tmp_path, t1, t2, misses):
+    """(105, 110 mV): decision 1 reads 0 at every swept dV, with ERR = [d > 105] xor [d > 110] low:
+    each of the 51 data 1 reads of the sweep is a miss (all the misses of flip = 0),
+    and so is each of the 51 data 1 reads at 100 mV that precede the sweep's data 0 reads: 102.
+    (1, 3 mV), just past the row's limit: data 1 at d = 0 only (test_one_miss_is_counted); every
+    100 mV read is clean."""
+    got = run_cs(tmp_path, deck_params=FLIP, T1=t1, T2=t2, **STUB)
+    assert got["wrong_without_err"] == misses
+    assert got["points"] == 102
+    assert got["err_at_100mv"] == 0
+
+
+def test_flip_counts_err_high_at_each_100mv_read(tmp_path):
+    """(-101, 101 mV): ERR is high at every read. flip = 0: the sweep's two 100 mV reads,
+    err_at_100mv = 2 (test_a_band_past_100mv_on_both_sides); flip = 1: those and the 102 reads at
+    100 mV before each read, 104."""
+    got = run_cs(tmp_path, deck_params=FLIP, T1=-0.101, T2=0.101, **STUB)
+    assert got["err_at_100mv"] == 104
+    assert got["wrong_without_err"] == 0
+    assert got["dv_clear_mv"] == 102
 
 
 GOOD = "\n".join(f"{name} = {value}" for name, value in
