@@ -52,16 +52,17 @@
 * t_rd1 = 8.42 ns (4.0 ns after the first pulse ends), keep's differential at t_kp = 13.42 ns (the
 * end of the second pulse, before the ERR wait can add 85 C leakage), Q and ERR of the operation at
 * t_rd2 = 18.4 ns (4.98 ns after the second pulse ends). The 3.5 ns from SWT to the second pulse:
-* on the extracted layout at sf, -40 C the swap (G_STR through pfet_01v8, then G_SWP) and the
-* lift (KA and KB follow G_STR; Q, which sets their sign, carries 13 fF of wire) end about 3 ns
-* after SWT rises; with 2.5 ns, one sample in 30 took decision 2 before the crossed pair was on. The capture latches, Q and ERR are
-* restored by pfet_01v8, which at ss and sf, -40 C and 1.0 V conducts a few uA per um. On the
-* what-if netlist of issue 6 (the extracted csamp of 2c7ea5f with the issue 6 changes added by
-* hand), with two CS operations in one transient so that Q and ERR make both transitions, Q crossed
-* VDDS/2 up to 2.7 ns after the first pulse ended and ERR up to 3.3 ns after the second (all 15
-* points nominal; ss and sf, -40 C, samples 1 to 5, worst at sf, -40 C). This bench with both reads
-* 4 ns later gave the same figures at all 15 points (nominal) and at ss and sf, -40 C (samples 1
-* to 5).
+* on the extracted layout at sf, -40 C G_STR (through pfet_01v8) passes 90% of VDD 3.3 ns after SWT
+* rises, G_SWP falls after it, and the lift gate (KA or KB, passed from G_STR; its sign comes from
+* D1, buffered from A1, the capture latch of decision 1) passes 50% at 3.2 to 3.4 ns and 90% at 3.7
+* to 3.8 ns, just after the second pulse starts (benches/cs.sp with flip = 1, sample 1, its first
+* five reads); with 2.5 ns, one sample in 30 of issue 6's csamp took decision 2 before the crossed
+* pair was on. The
+* capture latches, Q and ERR are restored by pfet_01v8, which at ss and sf, -40 C and 1.0 V conducts
+* about 4 uA per um. Load: Q and ERR each drive one sky130_fd_sc_hd__inv_1 input (its two devices at
+* that cell's sizes) and cload of wire, as in benches/cs.sp. This bench with both reads 4 ns later
+* (d_rd1 = 8 ns, d_rd2 = 8.98 ns) gave the same figures at ss and sf, -40 C (nominal) on the
+* extracted csamp of issue 15.
 * Accuracy: reltol = 1e-4 and tran's first argument (the step bound) 100 ps. At ngspice's default
 * reltol of 1e-3, T1 of tt, 27 C, sample 1 on the extracted csamp of issue 6 read 4.75, 2.75 and
 * 1.75 mV at 100, 50 and 25 ps; at 1e-4 and 100 ps it read 1.75 mV, as at the default and 10 ps,
@@ -69,7 +70,7 @@
 * by under 1% (checked after each sign-off run, tests/after_signoff).
 
 .option reltol=1e-4
-.param cbl=30f
+.param cbl=30f cload=5f
 .param t_rel=0.2n t_edge=20p t_sae1=0.4n t_hi=4.0n t_gap=1.5n t_lo=3.5n
 .param t_swt={t_sae1+t_hi+t_gap} t_sae2={t_swt+t_lo}
 .param d_rd1=4.0n d_rd2=4.98n
@@ -78,6 +79,16 @@
 .csparam t_rd2={t_sae2+t_hi+t_edge+d_rd2}
 
 XDUT BL BLB SAE SWT Q ERR VDDS 0 csamp
+
+* The column's load on Q and ERR, as in benches/cs.sp: one sky130_fd_sc_hd__inv_1 input each (the
+* two devices at that cell's sizes, on a VDD of their own) and cload of wire.
+VDDL VDDL 0 {vdd}
+XLQN QL Q 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XLQP QL Q VDDL VDDL sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+CLQ Q 0 {cload}
+XLEN EL ERR 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XLEP EL ERR VDDL VDDL sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+CLE ERR 0 {cload}
 
 CBL BL 0 {cbl}
 CBLB BLB 0 {cbl}

@@ -5,8 +5,8 @@
     python3 docs/datasheet_tables.py --bitcell build/signoff/sacol --write-points ss_-40
     python3 docs/datasheet_tables.py --bitcell build/sim_bitcell
 
-Reads the offset and cs runs (30 samples at each of the 15 points) and the energy runs; with
---bitcell, the snm runs (30 samples at each of the 15 points) and the write runs at the points named
+Reads the offset and cs runs (30 samples at each of the 15 points) and the cs runs with flip = 1
+(nominal at the 15 points, FLIP_SAMPLES samples at sf, -40 C); with --bitcell, the snm runs (30 samples at each of the 15 points) and the write runs at the points named
 (default all 15). A missing run or line stops it with the file's name."""
 
 import argparse
@@ -23,6 +23,8 @@ OFFSET = ["vos_mv", "t2_mv", "keep", "hys_mv", "err_lo_mv", "err_hi_mv"]
 CS = ["wrong_without_err", "err_at_100mv", "points", "dv_clear_mv"]
 SNM = ["read_snm_mv", "hold_snm_mv"]
 WRITE = ["flip_ns", "flip_w0_ns", "flip_w1_ns"]
+FLIP = CS + ["midrail_reads", "rail_margin_min_v"]
+FLIP_SAMPLES = 10
 
 
 def point_runs(folder, corner, temp, names):
@@ -84,6 +86,36 @@ def cs_row(spec, corner, temp):
             f"| {np.median([r['dv_clear_mv'] for r in runs]):g} |")
 
 
+def flip_run(cs, corner, temp, sample=None):
+    """The folder of one cs run with flip = 1; signoff writes flip_1 and temp_27 in a run, flip_1.0 and
+    temp_27.0 under `signoff sim --at`."""
+    tail = f"_sample_{sample}" if sample else ""
+    for f in ("1", "1.0"):
+        for t in (f"{temp}", f"{float(temp)}"):
+            folder = Path(cs) / f"{corner}_flip_{f}_temp_{t}{tail}"
+            if folder.is_dir():
+                return folder
+    raise ValueError(f"{cs}: no run with flip = 1 at {corner}, {temp} C{tail.replace('_', ' ')}")
+
+
+def flip_row(spec, corner, temp):
+    """One nominal run with flip = 1: its counts, dv_clear_mv and the least rail margin in mV."""
+    r = figures.log_values(flip_run(spec / "cs", corner, temp) / "run.log", FLIP)
+    return (f"| {corner} {temp} C | {r['wrong_without_err']:g} | {r['err_at_100mv']:g} | {r['points']:g} "
+            f"| {r['dv_clear_mv']:g} | {r['midrail_reads']:g} | {1000 * r['rail_margin_min_v']:.0f} |")
+
+
+def flip_samples_row(spec, corner, temp, count=FLIP_SAMPLES):
+    """The samples with flip = 1 at one point: sums of the counts, the worst dv_clear_mv and the least
+    rail margin in mV."""
+    runs = [figures.log_values(flip_run(spec / "cs", corner, temp, n) / "run.log", FLIP)
+            for n in range(1, count + 1)]
+    return (f"| {corner} {temp} C, {count} samples | {sum(r['wrong_without_err'] for r in runs):g} "
+            f"| {sum(r['err_at_100mv'] for r in runs):g} | {min(r['points'] for r in runs):g} "
+            f"| {max(r['dv_clear_mv'] for r in runs):g} | {sum(r['midrail_reads'] for r in runs):g} "
+            f"| {1000 * min(r['rail_margin_min_v'] for r in runs):.0f} |")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     p.add_argument("run", type=Path, help="the sign-off run folder, e.g. build/signoff/sacol")
@@ -112,6 +144,13 @@ def main(argv=None):
         print("|---|---|---|---|---|---|")
         for corner, temp in POINTS:
             print(cs_row(spec, corner, temp))
+        print()
+        print("| point, flip = 1 | wrong_without_err | err_at_100mv | points | dv_clear_mv | midrail_reads "
+              "| rail_margin_min_v, mV |")
+        print("|---|---|---|---|---|---|---|")
+        for corner, temp in POINTS:
+            print(flip_row(spec, corner, temp))
+        print(flip_samples_row(spec, "sf", -40))
     except ValueError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 2

@@ -22,7 +22,7 @@ Left out, so the bench reads higher: short-circuit current while an edge passes 
 both devices on, the capture latches' nfet writes fighting their pfet_01v8 keepers while they flip
 (a data change), the StrongARM latch's crowbar while it regenerates, the bitline kick (charge moved
 between the latch inputs, the swap switches' channels and the bitlines), the stack nodes between
-series devices (A1_S, A1_R, EN0_S, BM1_S, ER_SA, ER_SP ...), and INP, INN, BL, BLB, which the bitlines
+series devices (A1_S, A1_R, EN0_S, BM1_S, OK1_S, EB_S ...), and INP, INN, BL, BLB, which the bitlines
 charge, not VDDS.
 
 Each function fails with ValueError where the netlist lacks a node or a value is garbled: a hand sum
@@ -47,7 +47,9 @@ GATE_SHARE = 0.75
 # Field name -> the names a flat extraction gives the net (Magic prefixes a net inside an instance
 # with the instance's name, xlogic_..., xcore_...; a net that joins instances keeps its top-level
 # name). The hysteresis nets are xhys_... in an extraction of the layout and hqb ... in the what-if
-# netlists of issue 6, which add csamp_hys's devices to the extraction of commit 2c7ea5f as edited lines.
+# netlists of issue 6, which add csamp_hys's devices to the extraction of commit 2c7ea5f as edited lines;
+# D1, csamp_hys's copy of decision 1, joins csamp_logic and csamp_hys since issue 15; D1B, its
+# inverse inside csamp_hys, was xhys_qb before it.
 NAMES = {
     "SAE": ("sae",), "SWT": ("swt",),
     "SAEB": ("xlogic_saeb",), "SAEI": ("saei",), "SAEW": ("xlogic_saew",),
@@ -59,8 +61,10 @@ NAMES = {
     "DN": ("dn",), "DP": ("dp",), "DNB": ("xlogic_dnb",), "DPB": ("xlogic_dpb",),
     "A1": ("xlogic_a1",), "A1_B": ("xlogic_a1_b",), "B1": ("xlogic_b1",), "B1_B": ("xlogic_b1_b",),
     "A2": ("xlogic_a2",), "A2_B": ("xlogic_a2_b",), "B2": ("xlogic_b2",), "B2_B": ("xlogic_b2_b",),
+    "OK1_B": ("xlogic_ok1_b",), "OK0_B": ("xlogic_ok0_b",), "ERRB": ("xlogic_errb",),
+    "Q1B": ("xlogic_q1b",), "D1": ("d1",),
     "ERR": ("err",), "Q": ("q",),
-    "QB": ("xhys_qb", "hqb"), "GB": ("xhys_gb", "hgb"), "KA": ("xhys_ka", "hka"), "KB": ("xhys_kb", "hkb"),
+    "D1B": ("xhys_d1b", "xhys_qb", "hqb"), "GB": ("xhys_gb", "hgb"), "KA": ("xhys_ka", "hka"), "KB": ("xhys_kb", "hkb"),
 }
 
 # Pairs that move the opposite way at the same time (field names).
@@ -68,8 +72,8 @@ OPPOSITE = {frozenset(pair) for pair in (
     ("SAE", "SAEB"), ("SAEB", "SAEI"), ("SAEB", "SAEW"), ("SAEW", "EN0B"), ("SAEW", "EN1B"),
     ("SWT", "SWTB"), ("SWTB", "SWTI"), ("G_STR", "G_SWP"), ("G_STR", "GB"),
     ("EN0", "EN0B"), ("EN1", "EN1B"), ("OUTP", "OUTN"), ("DN", "DNB"), ("DP", "DPB"),
-    ("A1", "A1_B"), ("B1", "B1_B"), ("A2", "A2_B"), ("B2", "B2_B"), ("Q", "QB"), ("Q", "A1_B"),
-    ("SAEI", "TAIL"),
+    ("A1", "A1_B"), ("B1", "B1_B"), ("A2", "A2_B"), ("B2", "B2_B"), ("A1", "Q1B"), ("Q1B", "Q"), ("Q1B", "D1"), ("D1", "D1B"),
+    ("OK1_B", "ERRB"), ("OK0_B", "ERRB"), ("ERRB", "ERR"), ("SAEI", "TAIL"),
 )}
 
 
@@ -144,7 +148,7 @@ def has_tail_reset(parts, devices):
     return any("pfet" in model and g == saei and {d, s} == {tail, "vdds"} for _, model, (d, g, s, _) in devices)
 
 
-HYSTERESIS = ("QB", "GB", "KA", "KB")
+HYSTERESIS = ("D1B", "GB", "KA", "KB")
 
 
 def has_hysteresis(parts):
@@ -160,7 +164,7 @@ def toggles(change, data=1, tail_reset=True, hysteresis=True):
     """[(field name, rising edges charged from VDDS, reason)] over one CS read of DATA (1: BL high),
     after a read of the other data (CHANGE) or of the same data. A partial swing counts as the
     fraction of VDD that it moves.
-    Without HYSTERESIS (the csamp before issue 6) QB, GB, KA and KB are left out."""
+    Without HYSTERESIS (the csamp before issue 6) D1B, GB, KA and KB are left out."""
     if data not in (0, 1):
         raise ValueError(f"data is 0 or 1, not {data!r}")
     one = data == 1
@@ -187,8 +191,8 @@ def toggles(change, data=1, tail_reset=True, hysteresis=True):
         ("DP", 1, "fires in the other decision"),
         ("DNB", 1, "falls with DN, rises at the reset after it"),
         ("DPB", 1, "falls with DP, rises at the reset after it"),
-        ("KA" if one else "KB", 1, "lifted with G_STR at the swap on Q's losing side (Q = 1: KA, Q = 0: KB)"),
-        ("KB" if one else "KA", 0, "held low by its nfet while Q selects the other side"),
+        ("KA" if one else "KB", 1, "lifted with G_STR at the swap on decision 1's losing side (D1 = A1 = 1: KA, 0: KB)"),
+        ("KB" if one else "KA", 0, "held low by its nfet while D1 selects the other side"),
         ("GB", 1, "falls at the swap, rises at the swap back"),
     ]
     if change:
@@ -197,13 +201,19 @@ def toggles(change, data=1, tail_reset=True, hysteresis=True):
             ("B1_B" if one else "A1_B", 1, "capture 1 flips: the complement of the side that falls rises"),
             ("B2" if one else "A2", 1, "capture 2 flips: the side of decision 2's winner rises"),
             ("A2_B" if one else "B2_B", 1, "capture 2 flips: the complement of the side that falls rises"),
-            ("Q" if one else "QB", 1, "Q follows the new data (QB for data 0)"),
-            ("QB" if one else "Q", 0, "falls"),
+            ("Q" if one else "Q1B", 1, "Q follows the new data (Q1B, the inverse of A1 that drives it, for data 0)"),
+            ("Q1B" if one else "Q", 0, "falls"),
+            ("D1" if one else "D1B", 1, "csamp_hys's copy of decision 1 follows (D1B, its inverse, for data 0)"),
+            ("D1B" if one else "D1", 0, "falls"),
+            ("OK0_B" if one else "OK1_B", 1, "capture 1 flips: the last read's clean term ends"),
+            ("OK1_B" if one else "OK0_B", 0, "falls when capture 2 completes the new clean term"),
+            ("ERRB", 1, "falls between the decisions, rises after decision 2"),
             ("ERR", 1, "high between the decisions (new C1 against the old C2 reads as agreement), low after decision 2"),
         ]
     else:
         rows += [(field, 0, "holds: the same data as the read before")
-                 for field in ("A1", "A1_B", "B1", "B1_B", "A2", "A2_B", "B2", "B2_B", "Q", "QB", "ERR")]
+                 for field in ("A1", "A1_B", "B1", "B1_B", "A2", "A2_B", "B2", "B2_B", "Q", "Q1B", "D1", "D1B",
+                               "OK1_B", "OK0_B", "ERRB", "ERR")]
     if not hysteresis:
         rows = [row for row in rows if row[0] not in HYSTERESIS]
     return rows

@@ -71,21 +71,20 @@ def latch(name, d, db, en):
             *inverter(f"{name}I", q, qb, "cap_n", "cap_p"), *inverter(f"{name}J", qb, q, "cap_n", "cap_p")]
 
 
-def aoi22(name, a1, a2, b1, b2, y):
-    """Y = NOT(A1 A2 + B1 B2)."""
-    return [(f"XM{name}NA1", y, a1, f"{name}_SA", "VSS", "logic_n"), (f"XM{name}NA2", f"{name}_SA", a2, "VSS", "VSS", "logic_n"),
-            (f"XM{name}NB1", y, b1, f"{name}_SB", "VSS", "logic_n"), (f"XM{name}NB2", f"{name}_SB", b2, "VSS", "VSS", "logic_n"),
-            (f"XM{name}PA1", f"{name}_SP", a1, "VDDS", "VDDS", "logic_p"), (f"XM{name}PA2", f"{name}_SP", a2, "VDDS", "VDDS", "logic_p"),
-            (f"XM{name}PB1", y, b1, f"{name}_SP", "VDDS", "logic_p"), (f"XM{name}PB2", y, b2, f"{name}_SP", "VDDS", "logic_p")]
-
-
 # Input buffers on VDDS; break-before-make swap control (cross-coupled NANDs: G_SWP falls only after
 # G_STR has risen, and back); two captures keyed by the SWT state, C1 (A1, B1) at SWT = 0 and C2
 # (A2, B2) at SWT = 1, each a pair of latches written while EN0 (EN1) is high within the SAE pulse:
 # cleared through DNB (DPB) at its start, set when DN (DP) rises. SAEW falls before SAEI does, so a
 # capture closes before DN and DP fall. ERR is the dual-rail XNOR of the two decisions,
 # ERR = NOT(A1 B2 + B1 A2), so that an unresolved decision (DN = DP = 0 at the end of its SAE pulse)
-# reads as agreement, ERR = 1.
+# reads as agreement, ERR = 1. It is built of NAND gates, whose pull-ups are single pfets:
+# OK1_B = NAND(A1, B2) is low for a clean read of 1, OK0_B = NAND(B1, A2) for a clean read of 0,
+# ERRB = NAND(OK1_B, OK0_B) is high for either. At sf and ss, -40 C a pfet_01v8 has abs(V_T) near
+# VDD, and two in series barely conduct: an AOI22 here took over 5 ns to raise its output. Q and
+# ERR come from output inverters (out_n, out_p) that drive the column's load. Q1B = NOT(A1) drives
+# Q's output inverter and D1's, so that no load on Q and not the 13 fF of wire to csamp_hys reaches
+# the capture latch: on A1 itself that wire left a latch written late in its window half-way
+# (A1 0.17 V, A1_B 0.6 V at ss, -40 C). D1 (= A1) leaves the cell for csamp_hys.
 # pfet_01v8_lvt only where the output is high when idle (SAE = SWT = 0) or where the pull-up is sourced
 # from SAEI, so that it has no VDD across it then: SAEB, SWTB, G_SWP, EN0B, EN1B; SAEW, EN0, EN1 and
 # (in csamp_core) DN, DP. Every other pull-up is pfet_01v8.
@@ -107,29 +106,36 @@ LOGIC = [
     *latch("B1", "DP", "DPB", "EN0"),
     *latch("A2", "DN", "DNB", "EN1"),
     *latch("B2", "DP", "DPB", "EN1"),
-    *aoi22("ER", "A1", "B2", "B1", "A2", "ERR"),
-    *inverter("QO", "A1_B", "Q", "q_n", "q_p"),
+    *nand2("OK1", "A1", "B2", "OK1_B"),
+    *nand2("OK0", "B1", "A2", "OK0_B"),
+    *nand2("EB", "OK1_B", "OK0_B", "ERRB", "erb_n", "erb_p"),
+    *inverter("EO", "ERRB", "ERR", "out_n", "out_p"),
+    *inverter("QB", "A1", "Q1B", "buf_n", "buf_p"),
+    *inverter("QO", "Q1B", "Q", "out_n", "out_p"),
+    *inverter("DO", "Q1B", "D1", "buf_n", "buf_p"),
 ]
 
 # Hysteresis of the second decision. While the straight pair is off (G_STR high: the swap and the
-# swapped state) the bitline on Q's losing side is lifted by a MOS capacitor: Q = 1 (decision 1 read
-# BL high) lifts BLB through KA, Q = 0 lifts BL through KB. After the swap that bitline faces the
-# input that lost decision 1, so decision 2 is pushed towards the same latch decision, i.e. towards
-# ERR = 1, whatever the column's own offset. A column whose two decisions differ in offset by less
-# than the lift then flags dV = 0 (docs/review.md, second review, case 1). The lift is charge on the
-# bitline itself, so it leaves with the swap back on the same bitline and never outlives the
-# swapped state. KA and KB are passed from G_STR (low when idle), so their lvt pull-ups never have
-# VDD across them idle; QB may be low when idle, so its pull-up is pfet_01v8.
+# swapped state) the bitline on the losing side of decision 1 is lifted by a MOS capacitor: D1 = 1
+# (decision 1 read BL high) lifts BLB through KA, D1 = 0 lifts BL through KB. After the swap that
+# bitline faces the input that lost decision 1, so decision 2 is pushed towards the same latch
+# decision, i.e. towards ERR = 1, whatever the column's own offset. A column whose two decisions
+# differ in offset by less than the lift then flags dV = 0 (docs/review.md, second review, case 1).
+# D1 is A1, the capture latch of decision 1 (Q's own value), through two inverters of csamp_logic:
+# it has settled about 1 ns after the capture, before SWT rises, and no load on Q reaches it.
+# The lift is charge on the bitline itself, so it leaves with the swap back on the same bitline and
+# never outlives the swapped state. KA and KB are passed from G_STR (low when idle), so their lvt
+# pull-ups never have VDD across them idle; D1B may be low when idle, so its pull-up is pfet_01v8.
 HYS = [
-    ("XMHQN", "QB", "Q", "VSS", "VSS", "hys_n"),
-    ("XMHQP", "QB", "Q", "VDDS", "VDDS", "hys_qp"),
+    ("XMHDN", "D1B", "D1", "VSS", "VSS", "hys_n"),
+    ("XMHDP", "D1B", "D1", "VDDS", "VDDS", "hys_dp"),
     ("XMHGN", "GB", "G_STR", "VSS", "VSS", "hys_n"),
     ("XMHGP", "GB", "G_STR", "VDDS", "VDDS", "hys_p"),
-    ("XMHAP", "KA", "QB", "G_STR", "VDDS", "hys_p"),
-    ("XMHAN", "KA", "QB", "VSS", "VSS", "hys_n"),
+    ("XMHAP", "KA", "D1B", "G_STR", "VDDS", "hys_p"),
+    ("XMHAN", "KA", "D1B", "VSS", "VSS", "hys_n"),
     ("XMHAG", "KA", "GB", "VSS", "VSS", "hys_n"),
-    ("XMHBP", "KB", "Q", "G_STR", "VDDS", "hys_p"),
-    ("XMHBN", "KB", "Q", "VSS", "VSS", "hys_n"),
+    ("XMHBP", "KB", "D1", "G_STR", "VDDS", "hys_p"),
+    ("XMHBN", "KB", "D1", "VSS", "VSS", "hys_n"),
     ("XMHBG", "KB", "GB", "VSS", "VSS", "hys_n"),
     # Capacitors: gate on the bitline, source and drain on K; K rising empties the channel and
     # lifts the bitline.
@@ -140,10 +146,10 @@ HYS = [
 SUBCKTS = [
     ("csamp_core", "BL BLB SAEI G_STR G_SWP DN DP VDDS VSS", CORE,
      "swap switches, StrongARM latch, output buffers"),
-    ("csamp_logic", "SAE SWT DN DP SAEI G_STR G_SWP Q ERR VDDS VSS", LOGIC,
+    ("csamp_logic", "SAE SWT DN DP SAEI G_STR G_SWP D1 Q ERR VDDS VSS", LOGIC,
      "SAE and SWT input buffers, break-before-make swap control, capture latches, ERR"),
-    ("csamp_hys", "Q G_STR BL BLB VDDS VSS", HYS,
-     "hysteresis of the second decision: lifts the bitline on Q's losing side while swapped"),
+    ("csamp_hys", "D1 G_STR BL BLB VDDS VSS", HYS,
+     "hysteresis of the second decision: lifts the bitline on decision 1's losing side while swapped"),
 ]
 TOP_PORTS = "BL BLB SAE SWT Q ERR VDDS VSS"
 GROUPS = sorted({row[5] for _, _, rows, _ in SUBCKTS for row in rows})
@@ -232,8 +238,8 @@ def render(sizing, source_name, digest):
         "* csamp: ports BL BLB (bitlines), SAE (sense enable), SWT (swap), Q (data), ERR, VDDS, VSS",
         f".subckt csamp {TOP_PORTS}",
         "XCORE BL BLB SAEI G_STR G_SWP DN DP VDDS VSS csamp_core",
-        "XLOGIC SAE SWT DN DP SAEI G_STR G_SWP Q ERR VDDS VSS csamp_logic",
-        "XHYS Q G_STR BL BLB VDDS VSS csamp_hys",
+        "XLOGIC SAE SWT DN DP SAEI G_STR G_SWP D1 Q ERR VDDS VSS csamp_logic",
+        "XHYS D1 G_STR BL BLB VDDS VSS csamp_hys",
         ".ends csamp",
         "",
     ]

@@ -179,28 +179,21 @@ def test_the_settling_knobs_move_no_count_on_the_stub(tmp_path):
 FLIP = {"flip": "1"}
 
 
-def test_flip_reads_the_sweep_as_before_with_its_100mv_reads_between(tmp_path):
-    """flip = 1 puts a 100 mV read of the other data value before each of the 102 reads. On the stub,
-    which has no memory, the sweep's reads give the counts of flip = 0 ((13, 25 mV): 7 misses, 26 mV,
-    see test_trip_points_on_one_side_of_zero_give_misses); the 100 mV reads are clean, and points
-    counts the sweep's reads alone."""
-    got = run_cs(tmp_path, deck_params=FLIP, T1=0.013, T2=0.025, **STUB)
-    assert (got["wrong_without_err"], got["dv_clear_mv"], got["points"]) == (7, 26, 102)
-    assert got["err_at_100mv"] == 0
-    assert got["midrail_reads"] == 0
-
-
-@pytest.mark.parametrize("t1, t2, misses", [(0.105, 0.110, 102), (0.001, 0.003, 1)])
-def test_flip_counts_the_100mv_reads_between_the_sweeps_reads(tmp_path, t1, t2, misses):
-    """(105, 110 mV): decision 1 reads 0 at every swept dV, with ERR = [d > 105] xor [d > 110] low:
-    each of the 51 data 1 reads of the sweep is a miss (all the misses of flip = 0),
-    and so is each of the 51 data 1 reads at 100 mV that precede the sweep's data 0 reads: 102.
-    (1, 3 mV), just past the row's limit: data 1 at d = 0 only (test_one_miss_is_counted); every
-    100 mV read is clean."""
+@pytest.mark.parametrize("t1, t2, misses, dv_clear_mv", [(0.105, 0.110, 102, 0), (0.001, 0.003, 1, 4)])
+def test_flip_counts_the_100mv_reads_between_the_sweeps_reads(tmp_path, t1, t2, misses, dv_clear_mv):
+    """flip = 1 puts a 100 mV read of the other data value before each of the 102 reads; points counts
+    the sweep's reads alone. (105, 110 mV): decision 1 reads 0 at every swept dV, with
+    ERR = [d > 105] xor [d > 110] low: each of the 51 data 1 reads of the sweep is a miss (all the
+    misses of flip = 0), and so is each of the 51 data 1 reads at 100 mV that precede the sweep's
+    data 0 reads: 102; ERR is never high, dv_clear_mv 0. (1, 3 mV), just past the row's limit: the
+    sweep's reads give the counts of flip = 0 (test_one_miss_is_counted: data 1 at d = 0 only,
+    dv_clear_mv 4), and every 100 mV read is clean."""
     got = run_cs(tmp_path, deck_params=FLIP, T1=t1, T2=t2, **STUB)
     assert got["wrong_without_err"] == misses
+    assert got["dv_clear_mv"] == dv_clear_mv
     assert got["points"] == 102
     assert got["err_at_100mv"] == 0
+    assert got["midrail_reads"] == 0
 
 
 def test_flip_counts_err_high_at_each_100mv_read(tmp_path):

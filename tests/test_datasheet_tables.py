@@ -56,6 +56,43 @@ def test_a_garbled_line_stops_it(tmp_path):
         tables.offset_row(tmp_path / "spec", "tt", 27)
 
 
+FLIP_LOG = ("wrong_without_err = {w}\nerr_at_100mv = 0\npoints = 102\ndv_clear_mv = {d}\nmidrail_reads = {w}\n"
+            "rail_margin_min_v = {m}\n")
+
+
+def make_flip_runs(tmp_path, margins, flip="1", temp="-40"):
+    cs = tmp_path / "spec" / "cs"
+    for n, m in enumerate(margins, start=1):
+        d = cs / f"sf_flip_{flip}_temp_{temp}_sample_{n}"
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(FLIP_LOG.format(w=n % 2, d=20 + 2 * n, m=m))
+    d = cs / f"sf_flip_{flip}_temp_{temp}"
+    d.mkdir(parents=True)
+    (d / "run.log").write_text(FLIP_LOG.format(w=0, d=30, m=0.4991))
+
+
+@pytest.mark.parametrize("margins, least", [([0.49, 0.31] + [0.45] * 8, "310"), ([0.31, 0.49] + [0.45] * 8, "310")])
+def test_flip_samples_row_sums_counts_and_takes_the_least_margin(tmp_path, margins, least):
+    """Ten samples: misses 1, 0, 1, ... (5 in all), dv_clear_mv 22 .. 40 (worst 40); the least margin
+    wherever it lies."""
+    make_flip_runs(tmp_path, margins)
+    cells = [c.strip() for c in tables.flip_samples_row(tmp_path / "spec", "sf", -40).split("|")[1:-1]]
+    assert cells[1:] == ["5", "0", "102", "40", "5", least]
+
+
+@pytest.mark.parametrize("flip, temp", [("1", "-40"), ("1.0", "-40.0")])
+def test_flip_row_finds_a_run_or_a_sim_folder(tmp_path, flip, temp):
+    make_flip_runs(tmp_path, [0.45] * 10, flip=flip, temp=temp)
+    cells = [c.strip() for c in tables.flip_row(tmp_path / "spec", "sf", -40).split("|")[1:-1]]
+    assert cells[1:] == ["0", "0", "102", "30", "0", "499"]
+
+
+def test_a_missing_flip_sample_stops_it(tmp_path):
+    make_flip_runs(tmp_path, [0.45] * 9)
+    with pytest.raises(ValueError):
+        tables.flip_samples_row(tmp_path / "spec", "sf", -40)
+
+
 def make_bitcell_run(tmp_path, flips, folder_temp="27", reads=None):
     for n, flip in enumerate(flips, start=1):
         read = reads[n - 1] if reads else 200 + n
@@ -96,3 +133,10 @@ def test_a_missing_bitcell_sample_or_garbled_figure_stops_it(tmp_path):
     with pytest.raises(ValueError):
         tables.snm_row(tmp_path / "spec", "tt", 27)
     assert tables.main(["--bitcell", str(tmp_path)]) == 2
+
+
+def test_a_garbled_flip_line_stops_it(tmp_path):
+    make_flip_runs(tmp_path, [0.45] * 10)
+    (tmp_path / "spec" / "cs" / "sf_flip_1_temp_-40" / "run.log").write_text(FLIP_LOG.format(w=0, d=30, m="x"))
+    with pytest.raises(ValueError):
+        tables.flip_row(tmp_path / "spec", "sf", -40)

@@ -87,9 +87,10 @@ def full_netlist(c_ff=1.0, tail_reset=True, hysteresis=True):
 
 
 # Rising edges of one CS read (data 1): 28 that every read has (SAEB, SAEI, SAEW, X, Y, TAIL 2 each,
-# 16 single edges), and 6 more for a data change (4 capture nodes, Q, ERR).
+# 16 single edges), and 9 more for a data change (4 capture nodes, Q or Q1B, D1 or D1B, the clean
+# term that ends, ERRB, ERR).
 @pytest.mark.parametrize("change, tail_reset, hysteresis, edges", [
-    (True, True, True, 34), (False, True, True, 28), (False, False, True, 27), (False, True, False, 26),
+    (True, True, True, 37), (False, True, True, 28), (False, False, True, 27), (False, True, False, 26),
 ])
 def test_the_sum_counts_each_edge_once(change, tail_reset, hysteresis, edges):
     total, rows = energy.hand_sum(full_netlist(1.0, tail_reset, hysteresis), change=change)
@@ -102,9 +103,9 @@ def test_data_0_moves_the_other_side_of_each_capture():
     _, one = energy.hand_sum(full_netlist(), change=True, data=1)
     _, zero = energy.hand_sum(full_netlist(), change=True, data=0)
     rising = lambda rows: {row[0] for row in rows if row[3]}
-    assert {"A1", "B1_B", "B2", "A2_B", "Q", "KA"} <= rising(one)
-    assert {"B1", "A1_B", "A2", "B2_B", "QB", "KB"} <= rising(zero)
-    assert not {"B1", "A1_B", "A2", "B2_B", "QB", "KB"} & rising(one)
+    assert {"A1", "B1_B", "B2", "A2_B", "Q", "D1", "KA", "OK0_B"} <= rising(one)
+    assert {"B1", "A1_B", "A2", "B2_B", "Q1B", "D1B", "KB", "OK1_B"} <= rising(zero)
+    assert not {"B1", "A1_B", "A2", "B2_B", "Q1B", "D1B", "KB", "OK1_B"} & rising(one)
     with pytest.raises(ValueError, match="data is 0 or 1"):
         energy.toggles(True, data=2)
 
@@ -118,7 +119,7 @@ def test_a_part_of_the_hysteresis_nets_fails():
 
 def test_two_names_for_one_net_fail():
     text = full_netlist().replace(".ends", "Cx hqb VSS 1f\n.ends")
-    with pytest.raises(ValueError, match="QB: more than one net"):
+    with pytest.raises(ValueError, match="D1B: more than one net"):
         energy.hand_sum(text)
 
 

@@ -8,11 +8,11 @@
 #         edge on XCORE's top edge (BL, BLB, G_STR, VSS, VDDS meet there),
 #         above XCORE (csamp_core, layout/magic/csamp_core.tcl)
 #         above XLOGIC (csamp_logic, layout/magic/csamp_logic.tcl).
-# Q runs from the logic's bottom stub to csamp_hys on met4: along the bottom
-# edge to the left side (x = -4.41 um, over the G_STR corridor) and up;
-# a twin on the right side, joined to it along the core's bottom edge, runs
-# up over the core to csamp_hys, so that BL and BLB (and INP and INN) see
-# Q alike.
+# D1 (decision 1, buffered from its capture latch) runs from the logic's
+# bottom stub to csamp_hys on met4: along the bottom edge to the left side
+# (x = -4.41 um, over the G_STR corridor) and up; a twin on the right side,
+# joined to it along the core's bottom edge, runs up over the core to
+# csamp_hys, so that BL and BLB (and INP and INN) see D1 alike.
 # The logic's outline is centred under the core's axis. Between them a
 # channel carries SAEI G_STR G_SWP DN DP VDDS VSS: met2 down from each core
 # pin and up from each logic pin, one met1 track per net (a dogleg where the
@@ -23,12 +23,13 @@
 # ::csamp_logic::outline (nm), which csamp_logic.tcl leaves: SAEI G_STR
 # G_SWP DN DP as met2 stubs at its top edge, VDDS and VSS as met2 stubs there
 # or full-width met1 rails (reached by a met2 riser where the logic has no
-# met2), SAE SWT Q ERR on any metal (labelled here on the same shape).
+# met2), SAE SWT Q ERR on any metal (labelled here on the same shape), D1 as
+# a met2 stub at the bottom edge.
 # Top-cell ports, in the subckt's order: BL BLB SAE SWT Q ERR VDDS VSS (BL
 # and BLB on met3 at the top edge, which is csamp_hys's); plain labels on DN
 # DP SAEI G_STR G_SWP for benches (on the core's bottom pins).
 # Until csamp_logic.tcl exists, the core and csamp_hys are drawn alone, with
-# Q unrouted.
+# D1 unrouted.
 #
 # Settable before sourcing (for scratch runs): ms::magdir (build/mag),
 # ::csamp_gds (build/gds/csamp.gds), ::csamp_logic_tcl, ::csamp_sizing.
@@ -184,15 +185,15 @@ proc csamp::channel {nets core_x logic_x xmin xmax} {
     return $order
 }
 
-# Q from csamp_logic's bottom stub up to csamp_hys on met4: via2 and via3 on
-# the stub, met4 along the bottom edge to csamp_hys's Q x (the left side,
+# D1 from csamp_logic's bottom stub up to csamp_hys's D1 on met4: via2 and
+# via3 on the stub, met4 along the bottom edge to csamp_hys's D1 x (the left side,
 # clear of BL, BLB and the latch) and up to csamp_hys's bottom edge. Met4 is
 # the only layer free over the whole height (SAE and SWT are met3 across
 # csamp_logic).
-proc csamp::q_met4 {qpin dx dy} {
+proc csamp::d1_met4 {qpin dx dy} {
     lassign $qpin bb layer
     lassign $bb x1 y1 x2 y2
-    if {$layer ne "metal2"} { error "csamp: csamp_logic's Q pin is on $layer; expected a met2 stub" }
+    if {$layer ne "metal2"} { error "csamp: csamp_logic's D1 pin is on $layer; expected a met2 stub" }
     set xq [expr {($x1 + $x2) / 2 + $dx}]
     set yq [expr {$y1 + $dy + [ms::i 0.25]}]   ;# met3 pad (0.5 um) inside the bottom edge
     set x4 $::csamp_hys::xq
@@ -203,11 +204,11 @@ proc csamp::q_met4 {qpin dx dy} {
     ms::hwire metal4 $yq [expr {min($xq, $x4) - $w4 / 2}] [expr {max($xq, $x4) + $w4 / 2}] $w4
     ms::vwire metal4 $x4 [expr {$yq - $w4 / 2}] 0 $w4
     # its twin on the right over csamp_core, joined along the core's bottom
-    # edge: BL and BLB, INP and INN see Q alike
+    # edge: BL and BLB, INP and INN see D1 alike
     set yb $::csamp_core::ybot
     ms::hwire metal4 [expr {$yb + $w4 / 2}] [expr {$x4 - $w4 / 2}] [expr {-$x4 + $w4 / 2}] $w4
     ms::vwire metal4 [expr {-$x4}] $yb 0 $w4
-    puts [format "csamp Q: met4 from csamp_logic's stub at x %.3f um to csamp_hys at x %.3f um" \
+    puts [format "csamp D1: met4 from csamp_logic's stub at x %.3f um to csamp_hys at x %.3f um" \
               [expr {$xq / 200.0}] [expr {$x4 / 200.0}]]
 }
 
@@ -233,7 +234,7 @@ proc csamp::draw {have_logic} {
     if {$have_logic} {
         lassign $::csamp_logic::outline lx1 ly1 lx2 ly2
         foreach v {lx1 ly1 lx2 ly2} { set $v [expr {[set $v] / 5}] }
-        set lpin [csamp::logic_pins [concat $nets {SAE SWT Q ERR}]]
+        set lpin [csamp::logic_pins [concat $nets {SAE SWT D1 Q ERR}]]
         # The logic's outline is centred under the core's axis.
         set dx [expr {-($lx1 + $lx2) / 2}]
         set core_x {}
@@ -296,7 +297,7 @@ proc csamp::draw {have_logic} {
                 puts [format "csamp channel: %-5s straight at x %7.3f um" $n [expr {$x / 200.0}]]
             }
         }
-        csamp::q_met4 [dict get $lpin Q] $dx $dy
+        csamp::d1_met4 [dict get $lpin D1] $dx $dy
         set k 0
         foreach sn $order { dict set track [lindex $sn 0] [expr {$ytr0 + $TP * $k}]; incr k }
         set k 0

@@ -7,37 +7,37 @@
 # Devices are the kit's gencells, one finger each (nf = 1, m = 1), without
 # gate contacts and with li-only stripes, as in csamp_core.tcl.
 #
-# Ports, in the subckt's order: Q G_STR BL BLB VDDS VSS.
+# Ports, in the subckt's order: D1 G_STR BL BLB VDDS VSS.
 # x = 0 is csamp_core's axis; y = 0 the bottom edge (csamp_core's top edge).
 # A run prints the size and the pins and leaves them in
 #   ::csamp_hys::height        the top edge (internal units, 5 nm)
-#   ::csamp_hys::xq            x of Q's met4 at the bottom edge
+#   ::csamp_hys::xq            x of D1's met4 at the bottom edge
 # The bottom pins lie on csamp_core's top pins, so the two cells join by
-# abutment; csamp.tcl brings Q up to its pin on met4.
+# abutment; csamp.tcl brings D1 up to its pin on met4.
 #
 #   | pin   | layer | where (x as drawn at the sizes of issue 6)           |
 #   |-------|-------|------------------------------------------------------|
-#   | Q     | met4  | 0.30 wide over G_STR's pin, bottom edge (x = -4.41)  |
+#   | D1    | met4  | 0.30 wide over G_STR's pin, bottom edge (x = -4.41)  |
 #   | G_STR | met2  | on csamp_core's top pin, bottom edge (x = -4.41)     |
 #   | VSS   | met2  | on csamp_core's top pin, bottom edge (x = -3.99)     |
 #   | VDDS  | met2  | on csamp_core's top pin, bottom edge (x = +3.99)     |
 #   | BL    | met3  | 0.30 wide at x = -xbl (-2.64), bottom to top edge    |
 #   | BLB   | met3  | 0.30 wide at x = +xbl (+2.64), bottom to top edge    |
 #
-# Floor plan, bottom to top. Left of the axis the KB side and the Q
+# Floor plan, bottom to top. Left of the axis the KB side and the D1
 # inverter, right of it the KA side and the G_STR inverter: KB's shapes lie
 # under BL, KA's under BLB, each more than 4 um from the other bitline.
 #   n-tap VDDS rail (its n-well joins csamp_core's)
-#   row P:  XMHBP [KB | Q | G_STR]  XMHQP [QB | Q | VDDS] | XMHGP [VDDS | G_STR | GB]  XMHAP [G_STR | QB | KA]
+#   row P:  XMHBP [KB | D1 | G_STR]  XMHDP [D1B | D1 | VDDS] | XMHGP [VDDS | G_STR | GB]  XMHAP [G_STR | D1B | KA]
 #   T0 met1 over row P: G_STR, from its pin to the two pass pfets and on to
 #     the mirror image of its pin
-#   channel: poly columns XMHBP-XMHBN (Q), XMHQP-XMHQN (Q), XMHGP-XMHGN
-#     (G_STR), XMHAP-XMHAN (QB); li KB, QB, GB, KA straight up between the
-#     rows; met1 tracks T1 Q (from its met4 and via stack at the left side;
-#     a twin stack and met4 at the right side, and a Q stub under BLB), with
-#     G_STR's contact dropping to T0; T2 GB; T3 QB
-#   row N:  XMHBG [VSS | GB | KB]  XMHBN [KB | Q | VSS]  XMHQN [QB | Q | VSS] |
-#           XMHGN [VSS | G_STR | GB]  XMHAN [VSS | QB | KA]  XMHAG [KA | GB | VSS]
+#   channel: poly columns XMHBP-XMHBN (D1), XMHDP-XMHDN (D1), XMHGP-XMHGN
+#     (G_STR), XMHAP-XMHAN (D1B); li KB, D1B, GB, KA straight up between the
+#     rows; met1 tracks T1 D1 (from its met4 and via stack at the left side;
+#     a twin stack and met4 at the right side, and a D1 stub under BLB), with
+#     G_STR's contact dropping to T0; T2 GB; T3 D1B
+#   row N:  XMHBG [VSS | GB | KB]  XMHBN [KB | D1 | VSS]  XMHDN [D1B | D1 | VSS] |
+#           XMHGN [VSS | G_STR | GB]  XMHAN [VSS | D1B | KA]  XMHAG [KA | GB | VSS]
 #   p-tap VSS rail; K rises between XMHBG and XMHBN (XMHAN and XMHAG)
 #     through a gap in the tap's li
 #   row C:  XMHCB [KB | BL | KB] under BL, XMHCA [KA | BLB | KA] under BLB,
@@ -45,11 +45,11 @@
 #     the bitline's met3
 # BL and BLB run on met3 from the bottom to the top edge over met2 on VSS
 # (0.5 um wide, up to the capacitor's stack).
-# Why: the nets that move while the bitlines float (Q and QB at the first
+# Why: the nets that move while the bitlines float (D1 and D1B at the first
 # capture, G_STR and GB at the swap) must lift BL and BLB alike, or they add
 # to or take from the hysteresis. So every wire of theirs that crosses one
 # bitline has a twin under the other, the met2 under the bitlines screens
-# the channel, and the gates of Q and QB (XMHBN, XMHAN) sit a row away from
+# the channel, and the gates of D1 and D1B (XMHBN, XMHAN) sit a row away from
 # the capacitors' contacts. The wiring of KA, KB, GB and G_STR delays the
 # lift at the slow corners (KA rises through a pass pfet from G_STR once GB
 # has fallen), so none of them takes a detour.
@@ -61,7 +61,7 @@ namespace eval csamp_hys {
     variable xq
     # instance, size group: the rows of HYS in mesial_strobe/netlist.py
     variable devices {
-        XMHQN hys_n   XMHQP hys_qp  XMHGN hys_n   XMHGP hys_p
+        XMHDN hys_n   XMHDP hys_dp  XMHGN hys_n   XMHGP hys_p
         XMHAP hys_p   XMHAN hys_n   XMHAG hys_n
         XMHBP hys_p   XMHBN hys_n   XMHBG hys_n
         XMHCA hys_cap XMHCB hys_cap
@@ -92,7 +92,7 @@ proc csamp_hys::xplan {} {
     variable X
     set DG [ms::i 0.35]      ;# diffusion to diffusion across a column (pdiff 0.27, lvtn 0.235)
     set DN [ms::i 0.30]      ;# ndiff to ndiff in row N (0.27)
-    set hi [expr {max($G(XMHQN,h), $G(XMHQP,h), $G(XMHGN,h), $G(XMHGP,h))}]
+    set hi [expr {max($G(XMHDN,h), $G(XMHDP,h), $G(XMHGN,h), $G(XMHGP,h))}]
     set hk [expr {max($G(XMHBN,h), $G(XMHBP,h), $G(XMHAN,h), $G(XMHAP,h))}]
     set X(a0) [expr {$DG / 2 + $hi}]
     set X(a1) [expr {$X(a0) + $hi + $DG + $hk}]
@@ -107,7 +107,7 @@ proc csamp_hys::xplan {} {
         error "csamp_hys: row N needs [expr {$edge / 200.0}] um each side, more than the column's 5 um"
     }
     foreach n {G_STR VSS VDDS} { set X($n) $::csamp_core::tpin($n) }
-    # Q's met4 and its stack over the end of G_STR's pin, the outermost
+    # D1's met4 and its stack over the end of G_STR's pin, the outermost
     # corridor (the stack's met2 0.185 um above that pin's via)
     set X(q4) $X(G_STR)
 }
@@ -119,9 +119,9 @@ proc csamp_hys::yplan {} {
     set TH [ms::i 0.205]     ;# half a tap strip
     set TD [ms::i 0.27]      ;# tap to diffusion
     set TP [ms::i 0.42]      ;# met1 track pitch (via1 pad 0.32, met1 spacing 0.14)
-    set wp [expr {max($G(XMHBP,w), $G(XMHQP,w), $G(XMHGP,w), $G(XMHAP,w))}]
+    set wp [expr {max($G(XMHBP,w), $G(XMHDP,w), $G(XMHGP,w), $G(XMHAP,w))}]
     set wn 0
-    foreach i {XMHBG XMHBN XMHQN XMHGN XMHAN XMHAG} { set wn [expr {max($wn, $G($i,w))}] }
+    foreach i {XMHBG XMHBN XMHDN XMHGN XMHAN XMHAG} { set wn [expr {max($wn, $G($i,w))}] }
     set Y(V) [ms::i 0.30]                                 ;# VDDS rail
     set Y(Pt) [expr {$Y(V) + $TH + $TD + $wp}]            ;# row P tops
     set Y(0) [expr {$Y(Pt) - min($G(XMHBP,w), $G(XMHAP,w)) / 2}]   ;# T0 (G_STR) on XMHBP, XMHAP
@@ -142,8 +142,8 @@ proc csamp_hys::place {} {
     variable X
     variable Y
     foreach {inst x row} [list \
-            XMHBP -$X(a1) p XMHQP -$X(a0) p XMHGP $X(a0) p XMHAP $X(a1) p \
-            XMHBG -$X(ag) n XMHBN -$X(a1) n XMHQN -$X(a0) n \
+            XMHBP -$X(a1) p XMHDP -$X(a0) p XMHGP $X(a0) p XMHAP $X(a1) p \
+            XMHBG -$X(ag) n XMHBN -$X(a1) n XMHDN -$X(a0) n \
             XMHGN $X(a0) n XMHAN $X(a1) n XMHAG $X(ag) n \
             XMHCB -$X(bl) c XMHCA $X(bl) c] {
         switch $row {
@@ -214,14 +214,14 @@ proc csamp_hys::stripes {} {
     ms::hwire metal1 $Y(R) -$hw $hw [ms::i 0.34]
     # the n-well up to the highest of the pfets' own wells (no notch between them)
     set ytw [expr {$Y(Pt) + [ms::i 0.18]}]
-    foreach i {XMHBP XMHQP XMHGP XMHAP} { set ytw [expr {max($ytw, [lindex $dev($i,bb) 3])}] }
+    foreach i {XMHBP XMHDP XMHGP XMHAP} { set ytw [expr {max($ytw, [lindex $dev($i,bb) 3])}] }
     ms::rect nwell -$hc 0 $hc $ytw
-    foreach i {XMHQP XMHGP} { ms::stub [csamp_hys::st $i i] $Y(V) }
-    foreach {i k} {XMHBG o XMHBN i XMHQN i XMHGN i XMHAN i XMHAG o} { ms::stub [csamp_hys::st $i $k] $Y(R) }
-    # between rows P and N: K at the n side (clear of Q's and QB's contacts),
-    # QB straight, GB at the p side (clear of G_STR's contact)
+    foreach i {XMHDP XMHGP} { ms::stub [csamp_hys::st $i i] $Y(V) }
+    foreach {i k} {XMHBG o XMHBN i XMHDN i XMHGN i XMHAN i XMHAG o} { ms::stub [csamp_hys::st $i $k] $Y(R) }
+    # between rows P and N: K at the n side (clear of D1's and D1B's contacts),
+    # D1B straight, GB at the p side (clear of G_STR's contact)
     set X(KB) [csamp_hys::join [csamp_hys::st XMHBP o] [csamp_hys::st XMHBN o] n]
-    set X(QB) [csamp_hys::join [csamp_hys::st XMHQP o] [csamp_hys::st XMHQN o] n]
+    set X(D1B) [csamp_hys::join [csamp_hys::st XMHDP o] [csamp_hys::st XMHDN o] n]
     set X(GB) [csamp_hys::join [csamp_hys::st XMHGP o] [csamp_hys::st XMHGN o] p]
     set X(KA) [csamp_hys::join [csamp_hys::st XMHAP o] [csamp_hys::st XMHAN o] n]
 }
@@ -232,13 +232,13 @@ proc csamp_hys::gates {} {
     variable X
     variable Y
     set d [ms::i 0.42]
-    set X(q1) [expr {($X(KB) + $X(QB)) / 2}]
-    set X(q0) [expr {$X(QB) + $d}]
+    set X(q1) [expr {($X(KB) + $X(D1B)) / 2}]
+    set X(q0) [expr {$X(D1B) + $d}]
     set X(g) [expr {$X(GB) - $d}]
     set X(qb) [expr {($X(GB) + $X(KA)) / 2}]
-    if {$X(g) - $X(q0) < [ms::i 0.50]} { error "csamp_hys: no room for the Q and G_STR contacts on T1" }
+    if {$X(g) - $X(q0) < [ms::i 0.50]} { error "csamp_hys: no room for the D1 and G_STR contacts on T1" }
     ms::column XMHBN XMHBP $X(q1) $Y(1)
-    ms::column XMHQN XMHQP $X(q0) $Y(1)
+    ms::column XMHDN XMHDP $X(q0) $Y(1)
     ms::column XMHGN XMHGP $X(g) $Y(1)
     ms::column XMHAN XMHAP $X(qb) $Y(3)
     ms::gate XMHBG b -$X(ag) $Y(2)
@@ -247,8 +247,8 @@ proc csamp_hys::gates {} {
     ms::gate XMHCA t $X(bl) $Y(C)
 }
 
-# met1 tracks. T0: G_STR over row P; T1: Q, and G_STR's contact dropping to
-# T0; T2: GB; T3: QB. G_STR, Q and GB reach as far right of BLB as left of BL.
+# met1 tracks. T0: G_STR over row P; T1: D1, and G_STR's contact dropping to
+# T0; T2: GB; T3: D1B. G_STR, D1 and GB reach as far right of BLB as left of BL.
 proc csamp_hys::tracks {} {
     variable X
     variable Y
@@ -260,8 +260,8 @@ proc csamp_hys::tracks {} {
     ms::vwire metal2 $X(G_STR) 0 $Y(0) [ms::i 0.20]
     ms::via1 $X(G_STR) $Y(0) h v
     foreach i {XMHBP XMHAP} { ms::mcon [lindex [csamp_hys::st $i i] 0] $Y(0) h }
-    # T1: Q from its met4 at the left side to its contacts; G_STR's contact
-    # down to T0. Q's met4 and its stack have a twin at the right side.
+    # T1: D1 from its met4 at the left side to its contacts; G_STR's contact
+    # down to T0. D1's met4 and its stack have a twin at the right side.
     ms::hwire metal1 $Y(1) [expr {$X(q4) - [ms::i 0.16]}] [expr {$X(q0) + $e}] $M1
     ms::hwire metal1 $Y(1) [expr {$X(g) + $e + [ms::i 0.14]}] [expr {-$X(q4) + [ms::i 0.16]}] $M1
     foreach x [list $X(q1) $X(q0) $X(g)] { ms::mcon $x $Y(1) h }
@@ -276,9 +276,9 @@ proc csamp_hys::tracks {} {
     # T2: GB from the inverter to both pull-downs
     ms::hwire metal1 $Y(2) [expr {-$X(ag) - $e}] [expr {$X(ag) + $e}] $M1
     foreach x [list -$X(ag) $X(ag) $X(GB)] { ms::mcon $x $Y(2) h }
-    # T3: QB from the inverter to XMHAP-XMHAN
-    ms::hwire metal1 $Y(3) [expr {$X(QB) - $e}] [expr {$X(qb) + $e}] $M1
-    foreach x [list $X(QB) $X(qb)] { ms::mcon $x $Y(3) h }
+    # T3: D1B from the inverter to XMHAP-XMHAN
+    ms::hwire metal1 $Y(3) [expr {$X(D1B) - $e}] [expr {$X(qb) + $e}] $M1
+    foreach x [list $X(D1B) $X(qb)] { ms::mcon $x $Y(3) h }
 }
 
 # BL and BLB straight through on met3; each capacitor's gate contact stacked
@@ -308,7 +308,7 @@ proc csamp_hys::pins {} {
     set p [ms::i 0.30]
     set w2 [ms::i 0.10]
     set w3 [ms::i 0.15]
-    ms::pin metal4 [expr {$X(q4) - $w3}] 0 [expr {$X(q4) + $w3}] $p Q 1
+    ms::pin metal4 [expr {$X(q4) - $w3}] 0 [expr {$X(q4) + $w3}] $p D1 1
     ms::pin metal2 [expr {$X(G_STR) - $w2}] 0 [expr {$X(G_STR) + $w2}] $p G_STR 2
     ms::pin metal3 [expr {-$X(bl) - $w3}] [expr {$Y(top) - $p}] [expr {-$X(bl) + $w3}] $Y(top) BL 3
     ms::pin metal3 [expr {$X(bl) - $w3}] [expr {$Y(top) - $p}] [expr {$X(bl) + $w3}] $Y(top) BLB 4
@@ -344,7 +344,7 @@ proc csamp_hys::draw {sizing} {
     set height $Y(top)
     set xq $X(q4)
     puts [format "csamp_hys: %.3f um wide x %.3f um high" [expr {2 * $X(hw) / 200.0}] [expr {$Y(top) / 200.0}]]
-    foreach {n l x} [list Q met4 $X(q4) G_STR met2 $X(G_STR) VSS met2 $X(VSS) VDDS met2 $X(VDDS)] {
+    foreach {n l x} [list D1 met4 $X(q4) G_STR met2 $X(G_STR) VSS met2 $X(VSS) VDDS met2 $X(VDDS)] {
         puts [format "csamp_hys pin %-5s %s x %7.3f um (bottom edge)" $n $l [expr {$x / 200.0}]]
     }
     puts [format "csamp_hys pin BL    met3 x %7.3f um, BLB %7.3f um (bottom to top edge)" \

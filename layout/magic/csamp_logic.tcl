@@ -16,8 +16,10 @@
 #   row 1  EI0, EI1 and SA3 (pfets sourced from SAEI), SA1, the EN0 and EN1 NANDs: SAEB, SAEW,
 #          EN0B and EN1B stay between rows 0 and 1.
 #   row 2  the rest of the four latches: cross-coupled inverters and the R1/R2 stacks.
-#   row 3  SW1, SW2 and the break-before-make NANDs BM1 (G_STR), BM2 (G_SWP).
-#   row 4  ERR (AOI22) and the Q buffer, with their pins at the bottom edge.
+#   row 3  SW1, SW2 and the break-before-make NANDs BM1 (G_STR), BM2 (G_SWP); row 3 is full at
+#          the present sizes and hands BM2 on to row 4.
+#   row 4  the ERR gates (NAND2 OK1, OK0 and EB), Q1B and the Q, ERR and D1 output stages, with
+#          their pins at the bottom edge.
 #
 # Style: rows of CMOS gates. A row has its pfets along one rail and its nfets along the other; a
 # pfet and an nfet in one column share one poly unless their gates differ. Between them lies a
@@ -34,13 +36,13 @@
 # ::csamp_logic::outline, nm): SAEI G_STR G_SWP DN DP VSS are met2 stubs 0.26 wide at the top
 # edge, each under csamp_core's pin of that net when csamp_core.tcl has run first (else 0.8 um
 # apart about the middle, in the same order); VDDS is the top rail itself (met1, full width); SAE
-# and SWT met3 lines across the cell; Q and ERR met2 stubs at the bottom edge. The nwell runs
-# 0.19 um past both sides, as the kit's standard cells draw it, for abutted columns.
+# and SWT met3 lines across the cell; Q, ERR and D1 (for csamp_hys) met2 stubs at the bottom edge.
+# The nwell runs 0.19 um past both sides, as the kit's standard cells draw it, for abutted columns.
 # A run prints the size, pins, rails, rows and trunks (with ::csamp_logic::verbose set, also each
-# row's tracks and each net's wire lengths by layer). As `make gds` ran it at commit 64605d0
-# (cells/csamp.sizing.json of that commit; the figures move with the sizes):
+# row's tracks and each net's wire lengths by layer). As `make gds` ran it with the sizes of
+# issue 15 (the figures move with the sizes):
 #
-#   cell 10.000 um wide x 44.890 um high, 5 rows, 29 met2 trunks
+#   cell 10.000 um wide x 42.490 um high, 5 rows, 29 met2 trunks
 #   | pin   | layer | where                          | centre x | centre y |
 #   |-------|-------|--------------------------------|----------|----------|
 #   | VSS   | met2  | stub 0.26 wide, top edge       |  2.480   |          |
@@ -49,11 +51,12 @@
 #   | SAEI  | met2  | stub 0.26 wide, top edge       |  5.000   |          |
 #   | DP    | met2  | stub 0.26 wide, top edge       |  5.840   |          |
 #   | G_SWP | met2  | stub 0.26 wide, top edge       |  6.680   |          |
-#   | VDDS  | met1  | top rail 0.48 high, full width |          | 44.490   |
-#   | Q     | met2  | stub 0.26 wide, bottom edge    |  7.070   |          |
-#   | ERR   | met2  | stub 0.26 wide, bottom edge    |  5.310   |          |
-#   | SAE   | met3  | line 0.40 high, full width     |          | 28.090   |
-#   | SWT   | met3  | line 0.40 high, full width     |          | 10.430   |
+#   | VDDS  | met1  | top rail 0.48 high, full width |          | 42.090   |
+#   | A1    | met2  | stub 0.26 wide, bottom edge    |  2.300   |          |
+#   | ERR   | met2  | stub 0.26 wide, bottom edge    |  7.540   |          |
+#   | Q     | met2  | stub 0.26 wide, bottom edge    |  8.650   |          |
+#   | SAE   | met3  | line 0.40 high, full width     |          | 26.090   |
+#   | SWT   | met3  | line 0.40 high, full width     |          |  8.030   |
 
 package require json
 
@@ -70,7 +73,7 @@ namespace eval ::csamp_logic {
     # Left to right at the top edge when csamp_core.tcl has not run; else the order of the core's
     # pins. The net of the top rail has that rail for its pin, and no stub.
     variable top_order {VSS G_STR DN SAEI DP G_SWP VDDS}
-    variable bottom_pins {Q ERR}
+    variable bottom_pins {Q ERR D1}
     variable side_pins {SAE SWT}
     # 0: row 0 has its pfets and a VDDS rail along the top edge; 1: its nfets and a VSS rail (pup)
     variable vss_top 0
@@ -304,20 +307,6 @@ proc ::csamp_logic::latches {l1 l2 db en1 en2} {
     return [list $l1$l2 latches $cols fixed]
 }
 
-# Y = NOT(A1 A2 + B1 B2). Gate order A2 A1 B1 B2; pfets SP |A2| VDDS |A1| SP |B1| Y |B2| SP.
-proc ::csamp_logic::aoi22 {name a1 a2 b1 b2 y} {
-    return [list $name aoi22 [list \
-        [list C ${name}_SP VSS] \
-        [list G [list XM${name}PA2 $a2 logic_p] [list XM${name}NA2 $a2 logic_n]] \
-        [list C VDDS ~${name}_SA] \
-        [list G [list XM${name}PA1 $a1 logic_p] [list XM${name}NA1 $a1 logic_n]] \
-        [list C ${name}_SP $y] \
-        [list G [list XM${name}PB1 $b1 logic_p] [list XM${name}NB1 $b1 logic_n]] \
-        [list C $y ~${name}_SB] \
-        [list G [list XM${name}PB2 $b2 logic_p] [list XM${name}NB2 $b2 logic_n]] \
-        [list C ${name}_SP VSS]]]
-}
-
 # The rows, top to bottom; row 0 lies next to csamp_core, pfets at the top edge. Gates keep the
 # order given (left to right; the rows are centred). A gate marked fixed keeps its orientation; the
 # others are turned for the fewest breaks in the diffusion. A row wider than max_width hands its
@@ -329,7 +318,8 @@ proc ::csamp_logic::aoi22 {name a1 a2 b1 b2 y} {
 #          75 ps faster than EI0, SA3 and EI1 beside SA2 in row 0 with DNI and DPI here);
 #   row 2: the rest of the four latches (cross-coupled inverters and R1/R2 stacks);
 #   row 3: SWT input inverters and the break-before-make NANDs (G_STR left, G_SWP right);
-#   row 4: ERR and the Q buffer, at the bottom edge with their pins.
+#   row 4: the ERR gates (OK1, OK0, EB), Q1B and the Q, ERR and D1 output stages, at the bottom
+#          edge with their pins (D1's for csamp_hys).
 proc ::csamp_logic::rows {} {
     return [list \
         [list [inverter DNI DN DNB nb_n nb_p] \
@@ -347,8 +337,13 @@ proc ::csamp_logic::rows {} {
               [inverter SW1 SWT SWTB in_buf_n in_buf_p] \
               [inverter SW2 SWTB SWTI swc_n swi_p] \
               [nand2 BM2 SWTI G_STR G_SWP swc_n swp_p]] \
-        [list [aoi22 ER A1 B2 B1 A2 ERR] \
-              [inverter QO A1_B Q q_n q_p]]]
+        [list [nand2 OK1 A1 B2 OK1_B] \
+              [nand2 OK0 B1 A2 OK0_B] \
+              [nand2 EB OK1_B OK0_B ERRB erb_n erb_p] \
+              [inverter EO ERRB ERR out_n out_p] \
+              [inverter QB A1 Q1B buf_n buf_p] \
+              [inverter QO Q1B Q out_n out_p] \
+              [inverter DO Q1B D1 buf_n buf_p]]]
 }
 
 # --- placement -----------------------------------------------------------------------------------
@@ -565,7 +560,7 @@ proc ::csamp_logic::place_row {gates} {
 # across breaks in the diffusion too, and only one of them (the anchor, "+X"; a column with X on
 # both sides if there is one) reaches into the channel; the others become "=X". That takes their
 # li out of the channel and lets the gates close up. A net that only one gate uses and that has
-# no other contact in the row needs no anchor (ER_SP).
+# no other contact in the row needs no anchor.
 proc ::csamp_logic::mark_straps {row locals} {
     set n [llength $row]
     set groups {}
