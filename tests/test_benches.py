@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from mesial_strobe import figures, kit
+from mesial_strobe import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "fixtures" / "stub_comparator.sp"
@@ -18,8 +18,10 @@ def run_deck(tmp_path, bench, **params):
     """Run benches/BENCH.sp on the stub at VDD = 1.0 V; return ngspice's exit code, its output in run.log.
     The test's parameters come after the stub, so that they override the stub's defaults."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    # the kit's tt models, for the benches' own load devices on Q and ERR
-    header = [f"* {bench} on the stub comparator", kit.model_header("tt", 27, 1, mismatch=False).rstrip(), ".param vdd=1.0"]
+    # The offset bench's four load MOSFETs (XL..., an inv_1 on Q and on ERR) are left out on the
+    # stub, whose outputs are ideal; the load's capacitors stay.
+    deck = re.sub(r"(?m)^XL\S+ .*$", "* load device left out on the stub", deck)
+    header = [f"* {bench} on the stub comparator", ".param vdd=1.0"]
     given = ".param " + " ".join(f"{key}={value}" for key, value in params.items())
     text = "\n".join(header) + "\n" + STUB.read_text() + given + "\n" + deck
     (tmp_path / "run.sp").write_text(text)

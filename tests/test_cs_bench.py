@@ -1,7 +1,7 @@
 """The cs bench (benches/cs.sp, the ERR sweep) on ideal stub comparators with known trip points, so
 that its counts, dv_clear_mv and mid-rail rule can be checked against counts worked out in each test's
-docstring, in both of its orders (flip = 0 and 1). The bench's own load devices on Q and ERR take the
-kit's tt models.
+docstring, in both of its orders (flip = 0 and 1). The bench's four load MOSFETs are left out on the
+stub (its outputs are ideal); the load's capacitors stay.
 
 The stubs (tests/fixtures/stub_comparator.sp, stub_levels.sp) do not swap: decision 1 (SWT = 0) is
 [dV > T1], decision 2 (SWT = 1) is [dV > T2], with dV = BL - BLB; Q = decision 1 and ERR is high when
@@ -15,8 +15,6 @@ import subprocess
 from pathlib import Path
 
 import pytest
-
-from mesial_strobe import kit
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -47,15 +45,22 @@ def read_figures(stdout, names=FIGURES):
     return found
 
 
+def without_load_devices(deck):
+    """The deck without its four load MOSFETs (XL..., the inv_1 on Q and on ERR); their capacitors
+    stay. The stub's outputs are ideal, and the kit's MOSFETs beside it slow a run about 60-fold."""
+    deck, count = re.subn(r"(?m)^XL\S+ .*$", "* load device left out on the stub", deck)
+    assert count == 4, f"the deck has {count} load devices XL..., not 4"
+    return deck
+
+
 def run_cs(tmp_path, stub="stub_comparator.sp", deck_params=None, **params):
     """Run benches/cs.sp on a stub at VDD = 1.0 V, with the deck's own .param values in deck_params
     replaced (flip among them); return its figures (read_figures)."""
-    deck = (ROOT / "benches" / "cs.sp").read_text().split("\n", 1)[1]
+    deck = without_load_devices((ROOT / "benches" / "cs.sp").read_text().split("\n", 1)[1])
     for key, value in (deck_params or {}).items():
         deck, count = re.subn(rf"(?m)^(\.param .*\b{key}=)\S+", rf"\g<1>{value}", deck)
         assert count == 1, f"{key} is not a .param of the deck"
-    # the kit's tt models, for the bench's own load devices on Q and ERR
-    header = ["* cs on a stub comparator", kit.model_header("tt", 27, 1, mismatch=False).rstrip(), ".param vdd=1.0",
+    header = ["* cs on a stub comparator", ".param vdd=1.0",
               ".param " + " ".join(f"{key}={value}" for key, value in params.items())]
     (tmp_path / "run.sp").write_text("\n".join(header) + "\n" + (FIXTURES / stub).read_text() + deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
