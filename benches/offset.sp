@@ -52,12 +52,12 @@
 * t_rd1 = 8.42 ns (4.0 ns after the first pulse ends), keep's differential at t_kp = 13.42 ns (the
 * end of the second pulse, before the ERR wait can add 85 C leakage), Q and ERR of the operation at
 * t_rd2 = 18.4 ns (4.98 ns after the second pulse ends). The 3.5 ns from SWT to the second pulse:
-* on the extracted layout at sf, -40 C G_STR (through pfet_01v8) passes 90% of VDD 3.3 ns after SWT
-* rises, G_SWP falls after it, and the lift gate (KA or KB, passed from G_STR; its sign comes from
-* D1, buffered from A1, the capture latch of decision 1) passes 50% at 3.2 to 3.4 ns and 90% at 3.7
-* to 3.8 ns, just after the second pulse starts (benches/cs.sp with flip = 1, sample 1, its first
-* five reads); with 2.5 ns, one sample in 30 of issue 6's csamp took decision 2 before the crossed
-* pair was on. The
+* on the extracted layout at sf, -40 C G_STR (through pfet_01v8) passes 90% of VDD 3.4 to 3.6 ns
+* after SWT rises, G_SWP falls after it, and the lift gate (KA or KB, passed from G_STR; its sign
+* comes from D1, buffered from A1, the capture latch of decision 1) passes 50% at 3.4 to 4.2 ns and
+* 90% at 4.0 to 4.5 ns, after the second pulse has started (benches/cs.sp with flip = 1, sample 1,
+* its first five reads): decision 2 sees part of the lift. With 2.5 ns, one sample in 30 of issue
+* 6's csamp took decision 2 before the crossed pair was on. The
 * capture latches, Q and ERR are restored by pfet_01v8, which at ss and sf, -40 C and 1.0 V conducts
 * about 4 uA per um. Load: Q and ERR each drive one sky130_fd_sc_hd__inv_1 input (its two devices at
 * that cell's sizes) and cload of wire, as in benches/cs.sp. This bench with both reads 4 ns later

@@ -5,9 +5,13 @@
     python3 docs/datasheet_tables.py --bitcell build/signoff/sacol --write-points ss_-40
     python3 docs/datasheet_tables.py --bitcell build/sim_bitcell
 
-Reads the offset and cs runs (30 samples at each of the 15 points) and the cs runs with flip = 1
-(nominal at the 15 points, FLIP_SAMPLES samples at sf, -40 C); with --bitcell, the snm runs (30 samples at each of the 15 points) and the write runs at the points named
-(default all 15). A missing run or line stops it with the file's name."""
+    python3 docs/datasheet_tables.py build/signoff/sacol --flip-points all
+
+Reads the offset and cs runs (30 samples at each of the 15 points) and the nominal cs runs with
+flip = 1 at the points named (default ss and sf at -40 C, those of the sign-off run; all 15 from a
+`signoff sim ... --at flip=1` folder); with --bitcell, the snm runs (30 samples at each of the 15
+points) and the write runs at the points named (default all 15). A missing run or line stops it
+with the file's name."""
 
 import argparse
 import sys
@@ -24,7 +28,6 @@ CS = ["wrong_without_err", "err_at_100mv", "points", "dv_clear_mv"]
 SNM = ["read_snm_mv", "hold_snm_mv"]
 WRITE = ["flip_ns", "flip_w0_ns", "flip_w1_ns"]
 FLIP = CS + ["midrail_reads", "rail_margin_min_v"]
-FLIP_SAMPLES = 10
 
 
 def point_runs(folder, corner, temp, names):
@@ -105,15 +108,11 @@ def flip_row(spec, corner, temp):
             f"| {r['dv_clear_mv']:g} | {r['midrail_reads']:g} | {1000 * r['rail_margin_min_v']:.0f} |")
 
 
-def flip_samples_row(spec, corner, temp, count=FLIP_SAMPLES):
-    """The samples with flip = 1 at one point: sums of the counts, the worst dv_clear_mv and the least
-    rail margin in mV."""
-    runs = [figures.log_values(flip_run(spec / "cs", corner, temp, n) / "run.log", FLIP)
-            for n in range(1, count + 1)]
-    return (f"| {corner} {temp} C, {count} samples | {sum(r['wrong_without_err'] for r in runs):g} "
-            f"| {sum(r['err_at_100mv'] for r in runs):g} | {min(r['points'] for r in runs):g} "
-            f"| {max(r['dv_clear_mv'] for r in runs):g} | {sum(r['midrail_reads'] for r in runs):g} "
-            f"| {1000 * min(r['rail_margin_min_v'] for r in runs):.0f} |")
+def parse_points(text):
+    """'all' or a list such as ss_-40,sf_-40."""
+    if text == "all":
+        return POINTS
+    return [(c, int(t)) for c, t in (item.split("_") for item in text.split(","))]
 
 
 def main(argv=None):
@@ -122,13 +121,13 @@ def main(argv=None):
     p.add_argument("--bitcell", action="store_true", help="the bitcell's snm and write tables")
     p.add_argument("--write-points", default="all",
                    help="points of the write runs, e.g. ss_-40,fs_-40 (default all 15)")
+    p.add_argument("--flip-points", default="ss_-40,sf_-40",
+                   help="points of the cs runs with flip = 1 (default ss_-40,sf_-40; all for the 15)")
     a = p.parse_args(argv)
     spec = a.run / "spec"
     if a.bitcell:
         try:
-            points = POINTS if a.write_points == "all" else [
-                (c, int(t)) for c, t in (item.split("_") for item in a.write_points.split(","))]
-            bitcell_tables(a.run, points)
+            bitcell_tables(a.run, parse_points(a.write_points))
         except ValueError as error:
             print(f"datasheet_tables: {error}", file=sys.stderr)
             return 2
@@ -148,9 +147,8 @@ def main(argv=None):
         print("| point, flip = 1 | wrong_without_err | err_at_100mv | points | dv_clear_mv | midrail_reads "
               "| rail_margin_min_v, mV |")
         print("|---|---|---|---|---|---|---|")
-        for corner, temp in POINTS:
+        for corner, temp in parse_points(a.flip_points):
             print(flip_row(spec, corner, temp))
-        print(flip_samples_row(spec, "sf", -40))
     except ValueError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 2

@@ -71,15 +71,6 @@ def make_flip_runs(tmp_path, margins, flip="1", temp="-40"):
     (d / "run.log").write_text(FLIP_LOG.format(w=0, d=30, m=0.4991))
 
 
-@pytest.mark.parametrize("margins, least", [([0.49, 0.31] + [0.45] * 8, "310"), ([0.31, 0.49] + [0.45] * 8, "310")])
-def test_flip_samples_row_sums_counts_and_takes_the_least_margin(tmp_path, margins, least):
-    """Ten samples: misses 1, 0, 1, ... (5 in all), dv_clear_mv 22 .. 40 (worst 40); the least margin
-    wherever it lies."""
-    make_flip_runs(tmp_path, margins)
-    cells = [c.strip() for c in tables.flip_samples_row(tmp_path / "spec", "sf", -40).split("|")[1:-1]]
-    assert cells[1:] == ["5", "0", "102", "40", "5", least]
-
-
 @pytest.mark.parametrize("flip, temp", [("1", "-40"), ("1.0", "-40.0")])
 def test_flip_row_finds_a_run_or_a_sim_folder(tmp_path, flip, temp):
     make_flip_runs(tmp_path, [0.45] * 10, flip=flip, temp=temp)
@@ -87,10 +78,15 @@ def test_flip_row_finds_a_run_or_a_sim_folder(tmp_path, flip, temp):
     assert cells[1:] == ["0", "0", "102", "30", "0", "499"]
 
 
-def test_a_missing_flip_sample_stops_it(tmp_path):
-    make_flip_runs(tmp_path, [0.45] * 9)
+def test_a_missing_flip_run_stops_it(tmp_path):
+    make_flip_runs(tmp_path, [0.45] * 2)
     with pytest.raises(ValueError):
-        tables.flip_samples_row(tmp_path / "spec", "sf", -40)
+        tables.flip_row(tmp_path / "spec", "ss", -40)
+
+
+def test_flip_points_all_or_a_list():
+    assert tables.parse_points("all") == tables.POINTS
+    assert tables.parse_points("ss_-40,sf_-40") == [("ss", -40), ("sf", -40)]
 
 
 def make_bitcell_run(tmp_path, flips, folder_temp="27", reads=None):

@@ -42,7 +42,7 @@
 # row's tracks and each net's wire lengths by layer). As `make gds` ran it with the sizes of
 # issue 15 (the figures move with the sizes):
 #
-#   cell 10.000 um wide x 42.490 um high, 5 rows, 29 met2 trunks
+#   cell 10.000 um wide x 46.820 um high, 6 rows, 32 met2 trunks
 #   | pin   | layer | where                          | centre x | centre y |
 #   |-------|-------|--------------------------------|----------|----------|
 #   | VSS   | met2  | stub 0.26 wide, top edge       |  2.480   |          |
@@ -51,12 +51,12 @@
 #   | SAEI  | met2  | stub 0.26 wide, top edge       |  5.000   |          |
 #   | DP    | met2  | stub 0.26 wide, top edge       |  5.840   |          |
 #   | G_SWP | met2  | stub 0.26 wide, top edge       |  6.680   |          |
-#   | VDDS  | met1  | top rail 0.48 high, full width |          | 42.090   |
-#   | A1    | met2  | stub 0.26 wide, bottom edge    |  2.300   |          |
-#   | ERR   | met2  | stub 0.26 wide, bottom edge    |  7.540   |          |
-#   | Q     | met2  | stub 0.26 wide, bottom edge    |  8.650   |          |
-#   | SAE   | met3  | line 0.40 high, full width     |          | 26.090   |
-#   | SWT   | met3  | line 0.40 high, full width     |          |  8.030   |
+#   | VDDS  | met1  | top rail 0.48 high, full width |          | 46.420   |
+#   | Q     | met2  | stub 0.26 wide, bottom edge    |  4.720   |          |
+#   | D1    | met2  | stub 0.26 wide, bottom edge    |  5.830   |          |
+#   | ERR   | met2  | stub 0.26 wide, bottom edge    |  7.815   |          |
+#   | SAE   | met3  | line 0.40 high, full width     |          | 30.420   |
+#   | SWT   | met3  | line 0.40 high, full width     |          | 12.760   |
 
 package require json
 

@@ -108,7 +108,7 @@ when `$PDK_ROOT` is unset or holds no `sky130A`.
 | `mesial_strobe/` | the tool: `cli.py` (the `mesial-strobe` command), `cell.py` (the bitcell Monte Carlo and the read-current fit), `pulse.py` (the effective WL pulse width h(t) and t0), `spice.py` (ngspice runs with signoff's settings), `data/` (packaged fits and csamp's offset table, `offset_table.py` its generator), `units.py` (SPICE suffixes), `kit.py` (`$PDK_ROOT`, device limits, A_VT), `netlist.py` (the csamp netlist from its sizing JSON), `figures.py` (reads the benches' figures back for the cross-checks), `energy.py` (the hand sum of C VDD^2 over the nodes that toggle in a CS read, from an extracted netlist), `butterfly.py` (bitcell6t's SNM from its two half-cells, the second calculation of `snm.sp`), `write_estimate.py` (the hand estimate C V / I of the write time, that of `write.sp`) |
 | `cells/` | SPICE netlists (schematics) and `csamp.sizing.json`, the one source of csamp's sizes |
 | `layout/magic/` | Magic Tcl: `csamp_core.tcl` (swap switches, latch, TAIL reset, output buffers), `csamp_logic.tcl` (input buffers, swap control, captures, ERR), `csamp_hys.tcl` (the hysteresis cell), `csamp.tcl` (the top cell; what `make gds` runs), `bitcell6t.tcl` (the 6T cell, drawn as rectangles under logic rules), `bitcell6t_2x2.tcl` (its abutted 2 x 2 array), `lib.tcl` (shared procs) |
-| `benches/` | ngspice decks of the rows: `offset.sp` (T1, T2, ERR band, keep, lift), `resolve.sp`, `cs.sp` (the ERR sweep), `energy.sp`; of bitcell6t: `snm.sp` (read and hold static noise margins, each the smaller lobe's largest square), `write.sp` (WL rise to the flip of the storage nodes, both values, through the write driver's on-resistance); `diag/` (what-if runs behind docs/review.md and the gate shares of the keep estimate; not part of the sign-off) |
+| `benches/` | ngspice decks of the rows: `offset.sp` (T1, T2, ERR band, keep, lift), `resolve.sp`, `cs.sp` (the ERR sweep; with `flip = 1` each read after a 100 mV read of the other data value), `energy.sp`, where `offset.sp` and `cs.sp` load Q and ERR with an inv_1 and 5 fF each, as a column's next stage; of bitcell6t: `snm.sp` (read and hold static noise margins, each the smaller lobe's largest square), `write.sp` (WL rise to the flip of the storage nodes, both values, through the write driver's on-resistance); `diag/` (what-if runs behind docs/review.md and the gate shares of the keep estimate; not part of the sign-off) |
 | `signoff/` | `sacol.toml`, `sacol.limits.toml` (locked copy), `pending` |
 | `tests/` | pytest: the generator (`test_netlist.py`), the layout sources (`test_layout_sources.py`), the benches on stub comparators (`test_benches.py`, `test_cs_bench.py`, `fixtures/`), the bitcell benches on a stub bitcell (`test_bitcell_benches.py`) and against their second calculations (`test_snm_crosscheck.py`, `test_write_estimate.py`), the figure readers (`test_figures.py`), the hand sum (`test_energy.py`), the gate shares against their deck (`test_gate_share.py`), `units.py`; `tests/faults/*.patch` (planted faults); `tests/after_signoff/` (cross-checks on signoff's results) |
 | `docs/` | `review.md` (the review table), `datasheet.md` (figures), `bitcell6t_butterfly.png` (read and hold butterflies at tt, 27 C, made by `bitcell6t_butterfly.py`, which needs matplotlib) |
@@ -118,7 +118,8 @@ when `$PDK_ROOT` is unset or holds no `sky130A`.
 
 `signoff run signoff/sacol.toml` ends `SIGNOFF OPEN`: csamp is DRC-, LVS- and PEX-clean; its
 offset, resolve and ERR rows (err_miss, err_clear, err_sweep_points and the project's
-err_clear_ss_m40) are met on the extracted layout at every point they name; the three planted faults
+err_clear_ss_m40, err_miss_flip and err_clear_flip, with Q and ERR each driving an inv_1 and 5 fF)
+are met on the extracted layout at every point they name; the three planted faults
 (tail_min, bl_blb_short, swt_low) are caught; the energy row is measured and not met; bitcell6t and
 its abutted 2 x 2 array are DRC-, LVS- and PEX-clean, and the bitcell's own rows (read_snm, hold_snm,
 write_time) are met on the extracted cell at every point they name; everything not

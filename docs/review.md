@@ -25,6 +25,7 @@ passed in the sign-off run of 2026-12-21 that docs/datasheet.md reports.
 | B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV: met, worst 34.6 mV at fs, 85 C with the 3 x 0.5 um input pair of issue 6 (44.1 mV with the 2 x 0.5 um pair of issue 2), a 23% margin chosen in cells/csamp.sizing.json, not computed from 1.41 x sigma as the fix asks. Sizing with 1.41 x sigma by `size`: step 4. | covered (row met); margin not yet (step 4) |
 | B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`, `hys_mv`, the ERR edges), `benches/resolve.sp` (`t_resolve_ns`, `q_bl_high_v`, `q_blb_high_v`), `benches/cs.sp` (`dv_clear_mv`, `rail_margin_min_v`); signoff accepted the offset and cs rows' samples as differing in the sign-off run of docs/datasheet.md. | covered |
 | B (minor) | March C- on slice16 takes about 30 min, at signoff's default time-out. | Not yet. Step 7: `minutes = 45` on the slice benches. | not yet |
+| issue 15 | Under an inv_1 and 5 fF, Q and ERR settled late at sf, -40 C; the lift's sign came from Q; reads near 0 mV went wrong unflagged. | NAND2 ERR, output inverters, lift sign from C1; rows err_miss_flip, err_clear_flip. | covered |
 
 ## Second review of the plan
 
@@ -94,7 +95,7 @@ The cure (cells/csamp.spice from commit ef7a652 on): SAEI falls within 0.6 ns of
 SAEI pull-down 4 um); a TAIL reset pfet; swap switches 3 x 0.5 um (at L = 0.35 um an off pfet_01v8_lvt
 leaks the bitline differential away within a few ns at fs and ff, 85 C: from 100 mV to 26 mV in 8 ns at
 fs, 85 C, against 74 mV at L = 0.5 um and 2 um wide); and hysteresis of the second decision (csamp_hys):
-while the straight pair is off, a MOS capacitor lifts the bitline on Q's losing side by about 15 mV, so
+while the straight pair is off, a MOS capacitor lifts the bitline on decision 1's losing side by about 15 mV, so
 that decision 2 leans towards agreeing with decision 1 whatever the column's offset, and a column whose
 two offsets differ by less than the lift flags dV = 0. This is not the deliberate systematic offset that
 case 1 rejects: its sign follows decision 1, so no random offset can cancel it. The lift is charge on the
@@ -107,11 +108,11 @@ deadline 20% off at fs, 85 C (0.19 ns, against a regeneration time constant of 0
 band by a factor of about 40.
 
 What the extracted layout and the sign-off runs changed after that:
-- Q now also runs about 60 um to csamp_hys (13 fF of wire, 1.1 fF before): at sf, -40 C its 0.42 um
-  pull-down left one sample's decision 1 unread at the offset bench's read time, and the lift came late.
-  The Q buffer's nfet is 1.26 um (group q_n), and the benches give 3.5 ns from SWT to the second SAE
-  pulse (2.5 ns before): the swap through the pfet_01v8-driven G_STR and the lift end about 3 ns after
-  SWT there.
+- The lift's sign, D1, runs about 60 um to csamp_hys on met4 (13 fF of wire). It is A1, the capture
+  latch of decision 1, through two inverters of its own: settled before SWT rises, and neither that
+  wire nor any load on Q reaches the latch; Q and ERR have output stages of their own. The benches give 3.5 ns from SWT to the second SAE pulse: at sf,
+  -40 C G_STR (through pfet_01v8) passes 90% of VDD 3.4 to 3.6 ns after SWT, and the lift gate 4.0
+  to 4.5 ns, after the second pulse has started.
 - The what-if netlist's offset (|mean| + 3 sigma up to 48.7 mV at sf, 85 C in 30 samples) sent the
   input pair to 3 x 0.5 um: 27.5 to 34.6 mV at the 15 points on the extracted layout (the sign-off run
   of docs/datasheet.md; 29.3 to 38.8 mV at ngspice's default reltol, see below).
