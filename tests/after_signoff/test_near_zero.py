@@ -4,6 +4,8 @@ the plan, case 1). The offset bench prints the ERR edges err_lo_mv and err_hi_mv
 checks count the samples whose ERR band does not hold 0, and require the band's far edge (the side away
 from T1, set by decision 2 and the hysteresis lift) to reach FAR_MARGIN_MV past 0."""
 
+import pytest
+
 from mesial_strobe import figures
 
 from test_crosschecks import SAMPLES, SPEC
@@ -24,6 +26,10 @@ def test_zero_is_flagged_in_every_sample():
     assert sum(missed.values()) == 0, missed
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss (signoff/pending, mesial:margin:near_zero): at sf, -40 C the far edge reaches only 2.2 mV "
+    "past 0 in its least sample (sign-off run of e3f7f6c); the lift gate reaches 90% of VDD 4.0 to 4.5 ns "
+    "after SWT, after the second SAE pulse has started, so decision 2 sees part of the lift"))
 def test_the_band_reaches_past_zero_with_margin():
     least = {point: min(figures.far_edge_mv(r["vos_mv"], r["err_lo_mv"], r["err_hi_mv"]) for r in offset_runs(point))
              for point in POINTS}

@@ -120,7 +120,9 @@ when `$PDK_ROOT` is unset or holds no `sky130A`.
 offset, resolve and ERR rows (err_miss, err_clear, err_sweep_points and the project's
 err_clear_ss_m40, err_miss_flip and err_clear_flip, with Q and ERR each driving an inv_1 and 5 fF)
 are met on the extracted layout at every point they name; the three planted faults
-(tail_min, bl_blb_short, swt_low) are caught; the energy row is measured and not met; bitcell6t and
+(tail_min, bl_blb_short, swt_low) are caught; the energy row is measured and not met; of the
+cross-checks in `tests/after_signoff/`, the ERR band's 5 mV margin past dV = 0 is a listed miss
+(2.2 mV at sf, -40 C); bitcell6t and
 its abutted 2 x 2 array are DRC-, LVS- and PEX-clean, and the bitcell's own rows (read_snm, hold_snm,
 write_time) are met on the extracted cell at every point they name; everything not
 built or not met yet stands in `signoff/pending`, which `make test` prints last. Figures, with the

@@ -25,7 +25,7 @@ passed in the sign-off run of 2026-12-21 that docs/datasheet.md reports.
 | B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV: met, worst 34.6 mV at fs, 85 C with the 3 x 0.5 um input pair of issue 6 (44.1 mV with the 2 x 0.5 um pair of issue 2), a 23% margin chosen in cells/csamp.sizing.json, not computed from 1.41 x sigma as the fix asks. Sizing with 1.41 x sigma by `size`: step 4. | covered (row met); margin not yet (step 4) |
 | B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`, `hys_mv`, the ERR edges), `benches/resolve.sp` (`t_resolve_ns`, `q_bl_high_v`, `q_blb_high_v`), `benches/cs.sp` (`dv_clear_mv`, `rail_margin_min_v`); signoff accepted the offset and cs rows' samples as differing in the sign-off run of docs/datasheet.md. | covered |
 | B (minor) | March C- on slice16 takes about 30 min, at signoff's default time-out. | Not yet. Step 7: `minutes = 45` on the slice benches. | not yet |
-| issue 15 | Under an inv_1 and 5 fF, Q and ERR settled late at sf, -40 C; the lift's sign came from Q; reads near 0 mV went wrong unflagged. | NAND2 ERR, output inverters, lift sign from C1; rows err_miss_flip, err_clear_flip. | covered |
+| issue 15 | Under an inv_1 and 5 fF, Q and ERR settled late at sf, -40 C; the lift took Q's sign; near-zero reads went wrong unflagged. | NAND2 ERR, output inverters, lift sign from C1; flip rows. | met; near-zero margin listed |
 
 ## Second review of the plan
 
