@@ -53,7 +53,7 @@ holds:
 | `currents_ua` | `q0_bl`: out of BL with Q = 0; `qb0_blb`: out of BLB with QB = 0 (2 * mc, uA) |
 | `fit` | `normal` (mu, sigma, loglik) and `lognormal` (m, s of ln I, loglik with the -sum(ln I) Jacobian), both by maximum likelihood; `choice`: the larger loglik, the normal on a tie |
 | `median_ua`, `i_m3s_ua`, `i_5s_ua` | the chosen fit's median, -3 and -5 sigma quantiles; `*_from` says which fit gave them (the lognormal's where the normal's is not positive) |
-| `cbl_ff`, `os5_mv`, `t_5s_ps`, `tau_ps` | t_5s = C_BL * os5 / I_5s, tau = t_5s / 25; os5 = \|mu_os\| + 5 sigma_os of csamp (`mesial_strobe/data/csamp_offset.json`, or `--os5`) |
+| `cbl_ff`, `os5_mv`, `t_5s_ps`, `tau_ps` | t_5s = C_BL * os5 / I_5s, tau = t_5s / 25; os5 = \|mu_os\| + 5 sigma_os of csamp (`mesial_strobe/data/csamp_offset.json`, or `--os5`). C_BL is each bitline's load beside csamp. csamp's own input capacitance adds to it, and is not in h(t) or tau |
 | `pulse` | the effective WL pulse width h(t) = dV * C_BL / I and t0 of the median and the -3 sigma cell (`mesial_strobe/pulse.py`) |
 
 The packaged defaults `mesial_strobe/data/{ss_1.0v_-40c,tt_1.0v_27c,ff_0.9v_85c}.json` are written by

@@ -25,12 +25,33 @@ VDDS = 1.0 V, 8 cores. Its last line: `SIGNOFF OPEN sacol (not signed off): 5 pa
 not applicable: lef, rebuilt, goals`; the open items are in `signoff/pending`. The per-point tables
 are printed by `python3 docs/datasheet_tables.py build/signoff/sacol` from that run's logs.
 
+## Timing of a CS operation
+
+The ERR figures below hold for this timing, which the cs bench runs (benches/cs.sp, header); the
+offset bench runs the same up to the end of the second SAE pulse, and the energy bench (tt only)
+gives 2.5 ns from SWT to the second pulse. Only the interval marked "at least" is a minimum; the
+others are the values run, and shorter ones are not characterised.
+
+| interval | value |
+|---|---|
+| SAE pulse | 4.0 ns |
+| first SAE falling to SWT rising | at least 1.5 ns (the capture enables close 1.0 to 1.3 ns after SAE falls: benches/cs.sp, header, on the csamp of issue 6) |
+| SWT rising to the second SAE | 3.5 ns |
+| second SAE falling to SWT falling | 1.5 ns |
+| second SAE falling to Q and ERR read | 5.8 ns |
+| SWT falling to the next first SAE | 4.8 ns (19.3 ns an operation) |
+
+Figures are for SAE and SWT edges of 20 ps at the csamp pins. A slower SAE edge slows the latch and
+raises the offset, and is not characterised. The cs bench with SWT's fall and the next operation 6 ns
+later, and with Q and ERR read 3 ns later, gave the same counts at ss and sf, -40 C (nominal, the
+extracted csamp of commit 883a813).
+
 ## Rows of the specification
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
 | offset | offset.vos_mv, abs(mean) + 3 sigma, 30 samples | within +-45 mV | -27.90 mV | fs, 85 C | met at all 15 points |
-| resolve | resolve.t_resolve_ns, 50 mV, worse polarity | <= 1.5 ns | 1.454 ns | ss, -40 C | met |
+| resolve | resolve.t_resolve_ns, SAE at 50% to the first of the latch's buffered outputs DN, DP (internal) at 50%, 50 mV, worse polarity; Q and ERR are valid at the read time of the timing table | <= 1.5 ns | 1.454 ns | ss, -40 C | met |
 | err_miss | cs.wrong_without_err, 0 to 100 mV, both data values | 0 | 0 | all 450 samples | met |
 | err_clear | cs.err_at_100mv | 0 | 0 | all 450 samples | met |
 | err_sweep_points | cs.points | >= 102 | 102 | all 450 samples | met |
@@ -191,12 +212,10 @@ part of the lift; hys_mv, measured at the end of that pulse, is unchanged (16.0 
   it has no VDD across it when idle (SAE = SWT = 0): where its output is high when idle (SAEB, SWTB, G_SWP, EN0B, EN1B, DNB, DPB, GB), where its source
   is SAEI, the latch clock, which is low when idle (DN, DP, SAEW, EN0, EN1), or where it passes G_STR,
   low when idle (KA, KB). Every other pull-up is pfet_01v8.
-- The benches give 4 ns SAE pulses and 3.5 ns from SWT to the second pulse. At sf, -40 C G_STR,
+- The timing of a CS operation is in the table "Timing of a CS operation" above. At sf, -40 C G_STR,
   driven by pfet_01v8, passes 90% of VDD 3.4 to 3.6 ns after SWT, and the lift gate KA or KB 4.0 to
   4.5 ns, so decision 2 sees part of the lift (the cs deck with flip = 1, sample 1, its first five
-  reads);
-  a CS operation of the cs bench is 19.3 ns. Shortening it is the energy, speed and idle-current
-  issue's.
+  reads). Shortening the operation is the energy, speed and idle-current issue's.
 - The offset and cs benches run at reltol = 1e-4: at ngspice's default of 1e-3, T1 of tt, 27 C,
   sample 1 moved from 4.75 to 2.75 to 1.75 mV as the step halved twice (benches/offset.sp, header).
   On this csamp at ss, -40 C the cs bench at 1e-3 moved dv_clear_mv by up to 6 mV (samples 1 to 8),
@@ -338,6 +357,9 @@ instances, WL = BL = BLB = VDD, DC after a write). Files `mesial_strobe/data/<se
   `--mc 400`: 278 s of one core (275 s user, 3 s system, 1.9 GB; 5 min 26 s wall on a loaded machine), median 15.25 uA, tau 25.5 ps.
 
 ## Effective WL pulse width (h(t) and t0)
+
+C_BL is each bitline's load beside csamp. csamp's own input capacitance adds to it, and is not in
+h(t) or tau.
 
 dV against the WL pulse width at the far end of a row of 16 cells at csamp's 10.38 um pitch: met1,
 0.14 um wide, 166 um, 148.3 ohm and 22.4 fF (the kit's Magic tech file, typical), the other 15 cells

@@ -26,6 +26,7 @@ passed in the sign-off run of 2026-12-21 that docs/datasheet.md reports.
 | B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`, `hys_mv`, the ERR edges), `benches/resolve.sp` (`t_resolve_ns`, `q_bl_high_v`, `q_blb_high_v`), `benches/cs.sp` (`dv_clear_mv`, `rail_margin_min_v`); signoff accepted the offset and cs rows' samples as differing in the sign-off run of docs/datasheet.md. | covered |
 | B (minor) | March C- on slice16 takes about 30 min, at signoff's default time-out. | Not yet. Step 7: `minutes = 45` on the slice benches. | not yet |
 | issue 15 | Under an inv_1 and 5 fF, Q and ERR settled late at sf, -40 C; the lift took Q's sign; near-zero reads went wrong unflagged. | NAND2 ERR, output inverters, lift sign from C1; flip rows. | met; near-zero margin listed |
+| issue 17 | The datasheet omitted the conditions behind its figures: CS timing, SAE and SWT edges, where resolve is taken, what C_BL holds. | Timing table, edge note, resolve cell, C_BL notes in the datasheet and README | covered (documents) |
 
 ## Second review of the plan
 
