@@ -22,7 +22,7 @@ passed in the sign-off run of 2026-12-21 that docs/datasheet.md reports.
 | B1 | swt_low aimed at the locked err_clear row re-runs 450 `cs` runs on a fault's share of the cores: 86 to 191 min. | Covered by the project row `err_clear_ss_m40` in `signoff/sacol.toml` (one cs run at ss, -40 C, nominal), the target of swt_low; the locked err_clear row is judged in full in the main pass. | covered |
 | B2 | Nothing was budgeted for a 2-core machine (about 150 min or more). | Not yet. Step 7, when the slice benches complete the run: the full `signoff run` timed against 400 core-minutes. From step 1 on, `.ci/run` prints the core count and the wall time of each run. | not yet |
 | B4 | The study did not fit a session or an issue, and any source change made it stale. | Not yet. Step 8: one issue per set, counts appended per sample, a hash over only what the counts depend on. | not yet |
-| B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV: met, worst 34.6 mV at fs, 85 C with the 3 x 0.5 um input pair of issue 6 (44.1 mV with the 2 x 0.5 um pair of issue 2), a 23% margin chosen in cells/csamp.sizing.json, not computed from 1.41 x sigma as the fix asks. Sizing with 1.41 x sigma by `size`: step 4. | covered (row met); margin not yet (step 4) |
+| B5 | A 20% sizing margin on offset was smaller than the spread of a 30-sample 3-sigma estimate plus the fit's 10%: a point near the limit failed by seed in about a third of runs. | Covered by the offset row as measured by `signoff run`: 15 points (5 corners x 3 temperatures) x 30 samples, 3 sigma within +-45 mV: met, worst 27.9 mV at fs, 85 C in the sign-off run of e3f7f6c (34.6 mV before issue 15, 44.1 mV with the 2 x 0.5 um pair of issue 2), a 23% margin chosen in cells/csamp.sizing.json, not computed from 1.41 x sigma as the fix asks. Sizing with 1.41 x sigma by `size`: step 4. | covered (row met); margin not yet (step 4) |
 | B (extra) | `cs` printed only counts; signoff refuses a mismatch row whose samples all print the same. | Covered by the benches, each printing an analog figure: `benches/offset.sp` (`vos_mv`, `t2_mv`, `keep`, `hys_mv`, the ERR edges), `benches/resolve.sp` (`t_resolve_ns`, `q_bl_high_v`, `q_blb_high_v`), `benches/cs.sp` (`dv_clear_mv`, `rail_margin_min_v`); signoff accepted the offset and cs rows' samples as differing in the sign-off run of docs/datasheet.md. | covered |
 | B (minor) | March C- on slice16 takes about 30 min, at signoff's default time-out. | Not yet. Step 7: `minutes = 45` on the slice benches. | not yet |
 | issue 15 | Under an inv_1 and 5 fF, Q and ERR settled late at sf, -40 C; the lift took Q's sign; near-zero reads went wrong unflagged. | NAND2 ERR, output inverters, lift sign from C1; flip rows. | met; near-zero margin listed |
@@ -115,8 +115,9 @@ What the extracted layout and the sign-off runs changed after that:
   -40 C G_STR (through pfet_01v8) passes 90% of VDD 3.4 to 3.6 ns after SWT, and the lift gate 4.0
   to 4.5 ns, after the second pulse has started.
 - The what-if netlist's offset (|mean| + 3 sigma up to 48.7 mV at sf, 85 C in 30 samples) sent the
-  input pair to 3 x 0.5 um: 27.5 to 34.6 mV at the 15 points on the extracted layout (the sign-off run
-  of docs/datasheet.md; 29.3 to 38.8 mV at ngspice's default reltol, see below).
+  input pair to 3 x 0.5 um: 27.5 to 34.6 mV at the 15 points on the extracted layout (sign-off run of
+  f31686b; 29.3 to 38.8 mV at ngspice's default reltol, see below), 21.8 to 27.9 mV with the output
+  stages of issue 15 (sign-off run of e3f7f6c).
 - The first full sign-off run (capacitors 0.42 um wide, a lift of about 10 mV) met every ERR row but
   err_miss: one sample of 450 (ff, -40 C, sample 7) read dV = 0 wrong with ERR low in the cs sweep,
   while the offset bench put 0 inside its band. That sample's decision 1 is slow and not monotonic near
