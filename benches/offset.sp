@@ -56,9 +56,9 @@
 * after SWT rises, G_SWP falls after it, and the lift gate (KA or KB, passed from G_STR; its sign
 * comes from D1, buffered from A1, the capture latch of decision 1) passes 50% at 3.4 to 4.2 ns and
 * 90% at 4.0 to 4.5 ns, after the second pulse has started (benches/cs.sp with flip = 1, sample 1,
-* its first five reads): decision 2 sees part of the lift. With 2.5 ns, one sample in 30 of issue
-* 6's csamp took decision 2 before the crossed pair was on. The
-* capture latches, Q and ERR are restored by pfet_01v8, which at ss and sf, -40 C and 1.0 V conducts
+* its first five reads, on the extracted csamp of commit 883a813): decision 2 sees part of the
+* lift. With 2.5 ns, one sample in 30 of issue 6's csamp took decision 2 before the crossed pair was
+* on. The capture latches, Q and ERR are restored by pfet_01v8, which at ss and sf, -40 C and 1.0 V conducts
 * about 4 uA per um. Load: Q and ERR each drive one sky130_fd_sc_hd__inv_1 input (its two devices at
 * that cell's sizes) and cload of wire, as in benches/cs.sp. This bench with both reads 4 ns later
 * (d_rd1 = 8 ns, d_rd2 = 8.98 ns) gave the same figures at ss and sf, -40 C (nominal) on the

@@ -89,16 +89,15 @@ def cs_row(spec, corner, temp):
             f"| {np.median([r['dv_clear_mv'] for r in runs]):g} |")
 
 
-def flip_run(cs, corner, temp, sample=None):
-    """The folder of one cs run with flip = 1; signoff writes flip_1 and temp_27 in a run, flip_1.0 and
-    temp_27.0 under `signoff sim --at`."""
-    tail = f"_sample_{sample}" if sample else ""
+def flip_run(cs, corner, temp):
+    """The folder of one nominal cs run with flip = 1; signoff writes flip_1 and temp_27 in a run,
+    flip_1.0 and temp_27.0 under `signoff sim --at`."""
     for f in ("1", "1.0"):
         for t in (f"{temp}", f"{float(temp)}"):
-            folder = Path(cs) / f"{corner}_flip_{f}_temp_{t}{tail}"
+            folder = Path(cs) / f"{corner}_flip_{f}_temp_{t}"
             if folder.is_dir():
                 return folder
-    raise ValueError(f"{cs}: no run with flip = 1 at {corner}, {temp} C{tail.replace('_', ' ')}")
+    raise ValueError(f"{cs}: no run with flip = 1 at {corner}, {temp} C")
 
 
 def flip_row(spec, corner, temp):
@@ -109,10 +108,16 @@ def flip_row(spec, corner, temp):
 
 
 def parse_points(text):
-    """'all' or a list such as ss_-40,sf_-40."""
+    """'all' or a list such as ss_-40,sf_-40; anything else is a ValueError."""
     if text == "all":
         return POINTS
-    return [(c, int(t)) for c, t in (item.split("_") for item in text.split(","))]
+    points = []
+    for item in text.split(","):
+        corner, _, temp = item.partition("_")
+        if corner not in ("tt", "ss", "ff", "sf", "fs") or not temp.lstrip("-").isdigit():
+            raise ValueError(f"not a point: {item!r} (want e.g. ss_-40)")
+        points.append((corner, int(temp)))
+    return points
 
 
 def main(argv=None):

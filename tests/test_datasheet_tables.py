@@ -60,26 +60,21 @@ FLIP_LOG = ("wrong_without_err = {w}\nerr_at_100mv = 0\npoints = 102\ndv_clear_m
             "rail_margin_min_v = {m}\n")
 
 
-def make_flip_runs(tmp_path, margins, flip="1", temp="-40"):
-    cs = tmp_path / "spec" / "cs"
-    for n, m in enumerate(margins, start=1):
-        d = cs / f"sf_flip_{flip}_temp_{temp}_sample_{n}"
-        d.mkdir(parents=True)
-        (d / "run.log").write_text(FLIP_LOG.format(w=n % 2, d=20 + 2 * n, m=m))
-    d = cs / f"sf_flip_{flip}_temp_{temp}"
+def make_flip_runs(tmp_path, flip="1", temp="-40"):
+    d = tmp_path / "spec" / "cs" / f"sf_flip_{flip}_temp_{temp}"
     d.mkdir(parents=True)
     (d / "run.log").write_text(FLIP_LOG.format(w=0, d=30, m=0.4991))
 
 
 @pytest.mark.parametrize("flip, temp", [("1", "-40"), ("1.0", "-40.0")])
 def test_flip_row_finds_a_run_or_a_sim_folder(tmp_path, flip, temp):
-    make_flip_runs(tmp_path, [0.45] * 10, flip=flip, temp=temp)
+    make_flip_runs(tmp_path, flip=flip, temp=temp)
     cells = [c.strip() for c in tables.flip_row(tmp_path / "spec", "sf", -40).split("|")[1:-1]]
     assert cells[1:] == ["0", "0", "102", "30", "0", "499"]
 
 
 def test_a_missing_flip_run_stops_it(tmp_path):
-    make_flip_runs(tmp_path, [0.45] * 2)
+    make_flip_runs(tmp_path)
     with pytest.raises(ValueError):
         tables.flip_row(tmp_path / "spec", "ss", -40)
 
@@ -87,6 +82,12 @@ def test_a_missing_flip_run_stops_it(tmp_path):
 def test_flip_points_all_or_a_list():
     assert tables.parse_points("all") == tables.POINTS
     assert tables.parse_points("ss_-40,sf_-40") == [("ss", -40), ("sf", -40)]
+
+
+@pytest.mark.parametrize("text", ["ss-40", "xx_-40", "ss_", "ss_-40,", ""])
+def test_a_garbled_point_list_fails(text):
+    with pytest.raises(ValueError):
+        tables.parse_points(text)
 
 
 def make_bitcell_run(tmp_path, flips, folder_temp="27", reads=None):
@@ -132,7 +133,7 @@ def test_a_missing_bitcell_sample_or_garbled_figure_stops_it(tmp_path):
 
 
 def test_a_garbled_flip_line_stops_it(tmp_path):
-    make_flip_runs(tmp_path, [0.45] * 10)
+    make_flip_runs(tmp_path)
     (tmp_path / "spec" / "cs" / "sf_flip_1_temp_-40" / "run.log").write_text(FLIP_LOG.format(w=0, d=30, m="x"))
     with pytest.raises(ValueError):
         tables.flip_row(tmp_path / "spec", "sf", -40)

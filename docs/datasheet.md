@@ -214,8 +214,8 @@ part of the lift; hys_mv, measured at the end of that pulse, is unchanged (16.0 
   low when idle (KA, KB). Every other pull-up is pfet_01v8.
 - The timing of a CS operation is in the table "Timing of a CS operation" above. At sf, -40 C G_STR,
   driven by pfet_01v8, passes 90% of VDD 3.4 to 3.6 ns after SWT, and the lift gate KA or KB 4.0 to
-  4.5 ns, so decision 2 sees part of the lift (the cs deck with flip = 1, sample 1, its first five
-  reads). Shortening the operation is the energy, speed and idle-current issue's.
+  4.5 ns, so decision 2 sees part of the lift (the cs deck with flip = 1, sf, -40 C, sample 1, its
+  first five reads, on the extracted csamp of commit 883a813). Shortening the operation is the energy, speed and idle-current issue's.
 - The offset and cs benches run at reltol = 1e-4: at ngspice's default of 1e-3, T1 of tt, 27 C,
   sample 1 moved from 4.75 to 2.75 to 1.75 mV as the step halved twice (benches/offset.sp, header).
   On this csamp at ss, -40 C the cs bench at 1e-3 moved dv_clear_mv by up to 6 mV (samples 1 to 8),

@@ -111,9 +111,10 @@ band by a factor of about 40.
 What the extracted layout and the sign-off runs changed after that:
 - The lift's sign, D1, runs about 60 um to csamp_hys on met4 (13 fF of wire). It is A1, the capture
   latch of decision 1, through two inverters of its own: settled before SWT rises, and neither that
-  wire nor any load on Q reaches the latch; Q and ERR have output stages of their own. The benches give 3.5 ns from SWT to the second SAE pulse: at sf,
-  -40 C G_STR (through pfet_01v8) passes 90% of VDD 3.4 to 3.6 ns after SWT, and the lift gate 4.0
-  to 4.5 ns, after the second pulse has started.
+  wire nor any load on Q reaches the latch; Q and ERR have output stages of their own. The benches
+  give 3.5 ns from SWT to the second SAE pulse: at sf, -40 C G_STR (through pfet_01v8) passes 90% of
+  VDD 3.4 to 3.6 ns after SWT, and the lift gate 4.0 to 4.5 ns, after the second pulse has started
+  (the cs deck with flip = 1, sample 1, on the extracted csamp of commit 883a813).
 - The what-if netlist's offset (|mean| + 3 sigma up to 48.7 mV at sf, 85 C in 30 samples) sent the
   input pair to 3 x 0.5 um: 27.5 to 34.6 mV at the 15 points on the extracted layout (sign-off run of
   f31686b; 29.3 to 38.8 mV at ngspice's default reltol, see below), 21.8 to 27.9 mV with the output
